@@ -1,0 +1,20 @@
+.subckt teg_source out voc=3.0
+vopen open 0 {voc}
+rsource open out 20k
+csource out 0 47n
+.ends
+
+.subckt peg_source a b voc=3.0 phase=0
+isource b a sin(0 {6.2832*80*0.2u*voc} 80 0 0 {phase})
+csource a b 0.2u
+rleak_a a 0 1g
+rleak_b b 0 1g
+.ends
+
+* The series resistance keeps ammeters off the 47 uF node, where the branch current takes the
+* capacitor's rounding noise at short steps and ends the run with "timestep too small".
+.subckt store_supply sto vddpin
+cstore charge 0 47u
+resr charge sto 0.1
+vcontrol sto vddpin 0
+.ends

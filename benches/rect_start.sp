@@ -1,0 +1,73 @@
+rectifier start from an empty rectified node
+.param voc = 2.4
+.param ipeak = {2*3.14159265*80*0.2u*voc}
+
+vdd vdd 0 {vdd}
+xb vdd 0 pbias nbias bias
+xr pega pegb rect peak vdd 0 nbias rectifier
+
+* piezo generator
+ipeg pegb pega sin(0 {ipeak} 80)
+cpeg pega pegb 0.2u
+
+* lead and pad capacitance
+* The piezo floats, and without these its common mode has only junction capacitance,
+* which stalls the transient solver.
+cla pega 0 10p
+clb pegb 0 10p
+
+* rectified node, empty at the start
+crect rect 0 0.2u
+.ic v(rect)=0 v(pega)=0 v(pegb)=0
+
+* divider stand-in, 6 MOhm
+xd1 rect d1 0 rhigh w=0.5u l=460u
+xd2 d1 d2 0 rhigh w=0.5u l=460u
+xd3 d2 d3 0 rhigh w=0.5u l=460u
+xd4 d3 0 0 rhigh w=0.5u l=460u
+
+* sequencer input
+xlp sync peak vdd vdd sg13_lv_pmos w=1u l=0.13u
+xln sync peak 0 0 sg13_lv_nmos w=0.5u l=0.13u
+
+.option method=gear reltol=1e-4 chgtol=1e-18 trtol=3
+.save v(rect) v(peak) v(pega) v(pegb)
+.control
+tran 1u 125m 0 2u
+meas tran vlow find v(rect) at=125m
+let pctlow = 100*vlow/2.4
+let n = length(time)
+let high = v(peak) gt 0.6
+let now = high[1,n-1]
+let before = high[0,n-2]
+let late = time[1,n-1] ge 100m
+let rising = (now gt before)*late
+let edgeslow = mean(rising)*length(rising)
+set pctlow = $&pctlow
+set edgeslow = $&edgeslow
+
+alterparam voc = 3.3
+reset
+tran 1u 125m 0 2u
+meas tran vhigh find v(rect) at=125m
+let pcthigh = 100*vhigh/3.3
+let n = length(time)
+let high = v(peak) gt 0.6
+let now = high[1,n-1]
+let before = high[0,n-2]
+let late = time[1,n-1] ge 100m
+let rising = (now gt before)*late
+let edgeshigh = mean(rising)*length(rising)
+
+let pct = $pctlow
+if pcthigh < pct
+  let pct = pcthigh
+end
+let edges = $edgeslow
+if edgeshigh < edges
+  let edges = edgeshigh
+end
+echo "peak_pct = $&pct"
+echo "peak_edges = $&edges"
+.endc
+.end

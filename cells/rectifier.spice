@@ -1,0 +1,80 @@
+.subckt rectifier pega pegb rect peak vdd vss nbias
+* lower switches
+xna pega pegb vss vss sg13_hv_nmos w=80u l=0.45u ng=8 $ about 40 ohm at 1.5 v gate drive
+xnb pegb pega vss vss sg13_hv_nmos w=80u l=0.45u ng=8 $ about 40 ohm at 1.5 v gate drive
+
+* upper diodes
+* The wells sit on rect, so the body diodes charge an empty rect before the comparators run.
+xpa pega gatea rect rect sg13_hv_pmos w=160u l=0.4u ng=16 $ about 65 ohm, 20 mv at 0.3 ma
+xpb pegb gateb rect rect sg13_hv_pmos w=160u l=0.4u ng=16 $ about 65 ohm, 20 mv at 0.3 ma
+
+* comparator bias
+* Only the reference branch takes its current from nbias. A cascoded sink on a node that
+* swings to vss stalled the transient solver at every trip, so the swinging nodes get plain
+* sg13_hv sinks mirrored from a copy of the reference.
+xs1 s1 nbias vss vss sg13_lv_nmos w=1u l=4u $ unit sink, 50 na
+xc1 ref vdd s1 vss sg13_hv_nmos w=1u l=1u $ cascode keeps the sink below vdd
+xcopy sink ref rect rect sg13_hv_pmos w=10.5u l=2u ng=10 $ copy of the reference, 50 na
+xsd sink sink vss vss sg13_hv_nmos w=1u l=4u $ mirror diode
+xs2 cmpa sink vss vss sg13_hv_nmos w=1u l=4u $ comparator sink, 50 na
+xs3 cmpb sink vss vss sg13_hv_nmos w=1u l=4u $ comparator sink, 50 na
+
+* hysteresis
+* An idle comparator sinks a second unit, so it turns on about 20 mV above rect and off at 1 mV.
+* Without it the diode chatters near zero current and the peak flag with it. The unit is
+* switched in series rather than steered to rect, because a steered unit leaves its drain
+* near rect and kicks the comparator back up as the diode turns off.
+xs5 ha sink vss vss sg13_hv_nmos w=1u l=4u $ hysteresis unit, 50 na
+xha cmpa nota ha vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
+xs6 hb sink vss vss sg13_hv_nmos w=1u l=4u $ hysteresis unit, 50 na
+xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
+
+* common-gate comparators
+xref ref ref rect rect sg13_hv_pmos w=10.5u l=2u ng=10 $ shared reference, 5% wide for offset
+xsa cmpa ref pega pega sg13_hv_pmos w=10u l=2u ng=10 $ matched to the reference, long for dibl
+xsb cmpb ref pegb pegb sg13_hv_pmos w=10u l=2u ng=10 $ matched to the reference, long for dibl
+
+* gate drivers on rect
+* The first stage is a Schmitt trigger. With a plain inverter the chain can settle half on
+* after a peak, and the crowbar current of the last stage then pulls rect down after pega.
+xta1 nota cmpa ta1 vss sg13_hv_nmos w=0.5u l=1u $ schmitt stack
+xta2 ta1 cmpa vss vss sg13_hv_nmos w=0.5u l=1u $ schmitt stack
+xta3 rect nota ta1 vss sg13_hv_nmos w=0.5u l=1u $ schmitt feedback
+xta4 nota cmpa ta4 rect sg13_hv_pmos w=0.5u l=1u $ schmitt stack
+xta5 ta4 cmpa rect rect sg13_hv_pmos w=0.5u l=1u $ schmitt stack
+xta6 vss nota ta4 rect sg13_hv_pmos w=0.5u l=1u $ schmitt feedback
+xia2p ona nota rect rect sg13_hv_pmos w=1u l=0.4u $ small
+xia2n ona nota vss vss sg13_hv_nmos w=0.5u l=0.45u $ small
+xia3p gatea ona rect rect sg13_hv_pmos w=4u l=0.4u $ drives the diode gate
+xia3n gatea ona vss vss sg13_hv_nmos w=2u l=0.45u $ drives the diode gate
+xtb1 notb cmpb tb1 vss sg13_hv_nmos w=0.5u l=1u $ schmitt stack
+xtb2 tb1 cmpb vss vss sg13_hv_nmos w=0.5u l=1u $ schmitt stack
+xtb3 rect notb tb1 vss sg13_hv_nmos w=0.5u l=1u $ schmitt feedback
+xtb4 notb cmpb tb4 rect sg13_hv_pmos w=0.5u l=1u $ schmitt stack
+xtb5 tb4 cmpb rect rect sg13_hv_pmos w=0.5u l=1u $ schmitt stack
+xtb6 vss notb tb4 rect sg13_hv_pmos w=0.5u l=1u $ schmitt feedback
+xib2p onb notb rect rect sg13_hv_pmos w=1u l=0.4u $ small
+xib2n onb notb vss vss sg13_hv_nmos w=0.5u l=0.45u $ small
+xib3p gateb onb rect rect sg13_hv_pmos w=4u l=0.4u $ drives the diode gate
+xib3n gateb onb vss vss sg13_hv_nmos w=2u l=0.45u $ drives the diode gate
+
+* peak flag on vdd
+xs4 pm nbias vss vss sg13_lv_nmos w=1u l=4u $ unit sink, 50 na
+xpm pm pm vdd vdd sg13_lv_pmos w=1u l=4u $ mirror diode
+xpu idle pm vdd vdd sg13_lv_pmos w=1u l=4u $ 50 na pull-up
+xla idle ona vss vss sg13_hv_nmos w=1u l=0.45u $ level shift, rect gate swing
+xlb idle onb vss vss sg13_hv_nmos w=1u l=0.45u $ level shift, rect gate swing
+xf1p idleb idle vdd vdd sg13_lv_pmos w=0.3u l=0.5u $ slow input, kept small
+xf1n idleb idle vss vss sg13_lv_nmos w=0.3u l=0.5u $ slow input, kept small
+xf2p peak idleb vdd vdd sg13_lv_pmos w=1u l=0.13u $ output
+xf2n peak idleb vss vss sg13_lv_nmos w=0.5u l=0.13u $ output
+
+xw1 ref vss cparasitic c=5f
+xw8 sink vss cparasitic c=5f
+xw2 cmpa vss cparasitic c=5f
+xw3 cmpb vss cparasitic c=5f
+xw4 gatea vss cparasitic c=20f
+xw5 gateb vss cparasitic c=20f
+xw6 idle vss cparasitic c=5f
+xw7 peak vss cparasitic c=5f
+.ends

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, each working
+concrete cases by hand at the worst corner. No circuit was simulated for the first reading. A second
+reading of the plan added two cases (numbers 8 and 9). Every case below was taken as true of the plan
+and is closed by the fix shown, unless the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - PEG 3.0 V tracked at 1.5 V and TEG 2.9 V. An interval that opens 95 to 165 degrees into a
+       PEG half-cycle leaves ``rect`` at 2.2 to 2.9 V at count 62, so the TEG is chosen and the
+       PEG sample is up to 22% low. From reset with an empty ``rect`` the TEG is latched for good.
+     - high
+     - The interval starts at the end of a conduction phase (rising edge of ``peak``), waiting at
+       most 63 cycles, so one whole half-cycle lies inside it. ``rect`` carries 0.2 uF. The first
+       period after reset lasts 256 cycles.
+     - ``peg_system`` and the ``peg_phase`` sweep (``make peg_phase``), which is built but costs about
+       27 CPU-minutes a case and is listed as not yet run in the pending file
+   * - 2
+     - TEG tracked at 2.9 V with the PEG at 3.0 V unselected. A resistor-biased rectifier and the
+       divider load ``rect`` by 2.5 to 6 uA, so the select comparator sees 0.8 to 8.8 mV instead
+       of 12.5 mV.
+     - high
+     - The rectifier's comparators take a fixed current from the bias block, and the static load
+       on ``rect`` is held to about 1 uA. The strobe falls within 0.15 ms of a peak because of
+       fix 1.
+     - ``rectifier`` (``rect_load_ua``), ``select`` (``margin_mv`` beside the count). The one
+       ``peg_phase`` case run so far saw ``rect`` sag 76 mV in the 0.56 ms before the strobe, and
+       that case is listed as open
+   * - 3
+     - Fast corner, 70 C, TEG 3.0 V. With ``sample1`` still closed in count 64 the switch pulls
+       the node to 1.56 V, C1 ends at 0.19 V and the final switch sees 180 mV for the whole hold.
+     - high
+     - ``sample1`` opens at the falling edge in the middle of count 63, ``sample2`` at the end of
+       count 63 with the interval, and the switch commands are gated by ``!sample1``.
+     - ``hold``, driven by the sequencer through d_cosim (``c1_c2_mv``); the sequencer's
+       self-checking bench is not built yet
+   * - 4
+     - Fast corner, 70 C. A thin-oxide buffer input draws picoamperes from C2 against a 37 fA
+       budget, and a hold bench without the buffer cannot see it.
+     - high
+     - No thin oxide touches C1 or C2. The hold switches are sg13_hv NMOS with gates shifted to
+       ``vhigh``, and the buffer has an sg13_hv PMOS input pair supplied from ``vhigh``.
+     - ``hold`` loaded by the buffer at the fast corner, ``buffer`` (``range_error_mv``)
+   * - 5
+     - Slow corner, store 1.1 V, Ron 2 kOhm, TEG 2.6 V. The switch cannot pull the node below the
+       lower threshold, so the source parks 4.9% below its maximum-power voltage.
+     - medium
+     - Ron is at most 0.6 kOhm (TEG) and 0.4 kOhm (PEG), the enable comparators take at most
+       1.5 us, and the tracked range is stated as VL >= Vstore + 50 mV.
+     - ``trim`` at 3.0 and 3.3 V; the midpoint sweep over 2.4 to 3.3 V is not run yet
+   * - 6
+     - A closed-loop midpoint from reset costs minutes, so a binary trim search under mismatch
+       costs hundreds of CPU-minutes.
+     - medium
+     - The trim code comes from one untrimmed run and is confirmed by one more. ``peg_system``
+       holds reset while the PEG charges ``rect``.
+     - CI's log of each bench's wall time
+   * - 7
+     - TEG 3.0 V with the load asleep. The store climbs past the lower threshold, the switch stays
+       closed and the store follows the source, overstressing the sg13_lv control.
+     - medium
+     - None in this release. The store range is an operating condition held by the system load.
+     - a ``system`` run started with the store at 1.31 V, not run yet and listed
+   * - 8
+     - TEG 3.0 V alone, slow corner, 0 C, store 1.1 V. A cross-coupled rail selector gives the
+       PMOS from ``teg`` only 0.325 to 0.475 V of drive, so ``vhigh`` sits a junction drop below
+       the source and the threshold buffer loses headroom. Both system benches keep the other
+       source high and hide it.
+     - high
+     - ``rail_select`` drives its PMOS switches from comparators supplied from ``vhigh``, so the
+       higher input connects at differences down to 0.1 V.
+     - ``rail`` (TEG alone tracking, and with ``rect`` just above it) as the project's row
+       ``rail_tracking``, and ``system_alone`` with the PEG absent
+   * - 9
+     - A ``peak`` pulse about 1 us wide is missed by the 10 kHz sequencer, which then opens at any
+       PEG phase and can choose the lower source.
+     - high
+     - ``peak`` is a level that is high whenever no rectifier diode conducts, so it stays high for
+       milliseconds after each conduction phase. The sequencer synchronises it in two registers
+       and takes its rising edge.
+     - ``rect_start`` (``peak_edges``) and ``peg_phase``, whose one completed case opened the
+       interval 254 us after the last rising edge of ``peak``; the full sweep is listed as not run

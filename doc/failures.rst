@@ -1,0 +1,131 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first transistor-level cut, with its cause and the
+fix that was taken.
+
+Whole-circuit operating point
+-----------------------------
+
+The operating point of the whole front end did not converge (gmin and source stepping both failed).
+ngspice then went on from an all-zero state without saying so, the store started empty instead of at
+the supply, and the transient stopped at 0.9 ms with "timestep too small". The whole-circuit benches
+now start from a stated state with ``uic``: the generator node, the store and ``rect`` are set by
+``.ic`` and every other node starts empty. With ``uic``, a printing step of 1 us or 0.1 us
+made ngspice stop at the first time point ("timestep too small; initial timepoint") on some cells,
+so the benches give 10 ns, which sets a small enough first step.
+
+Even so, whole-circuit runs stopped with "timestep too small" at scattered events (an enable
+comparator tripping, the first closure of a power switch against the 1.8 V between a settled TEG and
+the store, a rectifier diode turning off). Each stall moved or went away with the solver settings, so
+they are numerical. The whole-circuit benches run with Gear integration, a relative tolerance of 1e-3,
+an absolute current tolerance of 100 pA, a voltage tolerance of 10 uV and a 1 us maximum step, which
+ran every case that had stalled. The block benches keep a relative tolerance of 1e-4.
+
+TEG power at the pin
+--------------------
+
+The first window-power figure was taken at the TEG's pin, as the mean of v times i over 2 ms. The
+TEG's own 47 nF swings between 1.425 and 1.575 V while tracking, and its stored energy changes by up to
+10 nJ between the two ends of a window that is not a whole number of switching cycles. That is 5% of
+the figure, and two runs of the same circuit read 95.8% and 103%. The figure now comes from the
+current in the TEG's 20 kOhm, v (VOC - v) / R, which the capacitor does not enter. The pin figure is
+still printed beside it.
+
+Power-switch driver rail
+------------------------
+
+At the slow corner the start-up run stopped with "timestep too small" at 0.59 ms, while the rising TEG
+crossed the store voltage. The power switch's bulk-select pair leaves its well floating when source and
+store are within a threshold of each other, and that well also supplies the forward detector's inverters
+and the gate driver. The inverters switched on a rail held by 20 fF of wire. A 1 pF cap_cmim now holds
+the well, and the run reaches its first closure at 6.35 ms.
+
+The same stall came back in the whole-circuit run at 3.0 ms, when the PEG's ``rect`` rose through the
+store voltage and the forward detector's slow output crossed the inverter on the well. The reverse flag
+is now made on ``vdd`` by a thick-gate NMOS against a 50 nA pull-up, and the closing command (``sw``
+and not reverse) is formed in lv logic before the level shifter. The level shifter and the gate driver then
+still ran from the well, and the same stall came back at the first turn-off of a conducting switch,
+when the driver charged the pass gate from that weak rail. The driver now runs from ``vhigh``, the
+rail selector's actively held highest rail, the 1 pF on the well was removed, and the sink of the
+forward detector is a plain sg13_hv mirror of a copy of its reference, because a cascoded lv sink on
+a node that rests at ground stalled the solver in the rectifier too.
+
+Rail selector margin
+--------------------
+
+The first ``rail_select`` left ``vhigh`` 3.8 mV (typical) to 6.2 mV (fast) below the TEG's lowest
+tracking voltage. The 10 pF on ``vhigh`` had been expected to hold the rail at the TEG's peak, but the
+buffer's 0.6 uA drains it at 60 mV per microsecond, so ``vhigh`` follows the input less the switch's
+drop. Longer sense devices (l = 4 um) for more comparator gain and a 16 um switch brought the margin to
+-0.6 to -1.7 mV.
+
+Hold droop and the MIM series resistance
+----------------------------------------
+
+The first hold run read 49% droop, because its operating point failed with both hold nodes floating
+and the bench's TEG load switch wired as a source follower. Once fixed, the droop still moved from
+0.02% to 0.24% with the time step. The kit's cap_cmim puts 55 mOhm in series with the top plate, and
+at femtoampere currents the solver's error in that branch swamped the leakage. The hold capacitors now
+have their bottom plates on the hold nodes and their top plates on ground, and the droop (0.014% at the
+fast corner) no longer depends on the step.
+
+Threshold buffer current and margin
+-----------------------------------
+
+The buffer drew 0.72 uA at the fast corner against its 0.6 uA budget, because the bias unit gives
+about twice its nominal current there. Its reference is now split into 25 nA copies (50 nA tail,
+100 nA output stage), which gives 0.41 uA. Once the comparator input stand-ins grew to the real
+10 um x 1 um pair, the phase margin fell to 70 degrees, and raising the compensation resistor from 240
+to 470 kOhm restored 79 to 83 degrees.
+
+Bias reference ringing
+----------------------
+
+At the slow corner and at 0 C the bias reference fell into a 3.9 MHz limit cycle (42 mV on ``pbias``),
+and the threshold buffer then took 60 us to settle against its 20 us budget. The start-up pull-up was
+stronger than its pull-down at that corner, so the start-up node sat at 0.17 to 0.29 V, half turned on
+the device that pulls ``pbias`` down, and closed a second loop around the reference. A first fix with
+0.5 pF cap_cmim on ``nbias`` and ``pbias`` stopped the ringing but made ngspice stall at the next strobe
+edge in one mismatch sample, because the MIM model's 55 mOhm series resistance puts a femtosecond pole
+on every such node. The pull-up is now 100 um long and the pull-down four times wider, the start-up
+node sits at 2 mV, and the reference needs no capacitor. The resistor was shortened to 330 um to bring
+the unit current back to 50 nA at the typical corner (32 nA slow, 99 nA fast).
+
+Bias resistor and the solver
+----------------------------
+
+Whole-circuit runs and 5 of 90 mismatch samples of the select bench still stopped with "timestep too
+small, trouble with node nbias". In the shortest such case (the select bench at the fast corner,
+sample 13, 18 ns after the strobe edge) an ideal resistor in place of the reference's 0.9 MOhm rhigh
+removed the stall, and so did no other change that was tried (tolerances, integration order, wire
+loads, resistor width, segmentation or terminal order). The reference now degenerates its ratio
+devices with an sg13_lv NMOS of 0.15 um x 52 um in triode, gate at ``vdd``. It tracks the NMOS over
+the corners, so the unit current is 43, 49 and 42 nA at the slow, typical and fast corners instead of
+32, 50 and 99 nA, and the select case runs through.
+
+Enable comparator delay
+-----------------------
+
+The first enable comparator took 0.90 us at 10 mV of overdrive (typical), close to its 1 us budget.
+Its high-impedance node had to swing 0.46 V into a large second-stage gate behind a slow 1 um x 20 um
+mirror. A 1 um x 10 um mirror and a second-stage device at the mirror's W/L (0.3 um x 3 um) gave
+0.32 us, and matching that W/L also removed 0.55 mV of systematic offset.
+
+Floating nodes on the bias lines
+--------------------------------
+
+Whole-circuit runs still stalled at the first reset of the enable latch ("trouble with node nbias").
+Moving each block in turn onto a private copy of the bias cell showed the select comparator as the
+cause. Its strobe switches sat above the bias units, so between strobes the units' sources floated
+on ``pbias``, held only by leakage, and every disturbance of ``pbias`` moved them. The switches now sit
+below the units, whose drains rest at ``vdd`` when idle, and the run goes through.
+
+Ammeters beside large capacitors
+--------------------------------
+
+A zero-volt source placed directly on the 47 uF store node or in series with a generator's
+capacitance carries that capacitor's rounding noise in its branch current at short steps. The noise
+exceeded the current tolerance and ended runs with "timestep too small" on the ammeter's branch. The
+store in the benches now has 0.1 Ohm of series resistance between the capacitor and the node that the
+ammeter measures, and no ammeter sits on a generator terminal.

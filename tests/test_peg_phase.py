@@ -1,0 +1,104 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import peg_phase
+
+CASE_LOG = """Circuit: x
+second_strobe = 3.2e-02
+sel = 0.0001
+correct = 1
+margin_mv = 11.8
+teg8_mv = 362.1
+peg8_mv = 373.9
+decision_ms = 32.29
+peak_lead_us = 250
+rect_sag_mv = 0.4
+"""
+
+
+def figures(margin, correct=1):
+    return {"sel": 0.0, "correct": correct, "margin_mv": margin, "teg8_mv": 362.0, "peg8_mv": 374.0,
+            "decision_ms": 32.0, "peak_lead_us": 250.0, "rect_sag_mv": 0.5}
+
+
+class Cases(unittest.TestCase):
+    def test_full_set(self):
+        selected = peg_phase.cases()
+        self.assertEqual(len(selected), 24)
+        self.assertEqual(selected[0], ("peg", 0))
+        self.assertEqual(selected[-1], ("teg", 165))
+
+    def test_subset_keeps_both_orders(self):
+        self.assertEqual(peg_phase.cases((105, 135, 165)),
+                         [("peg", 105), ("peg", 135), ("peg", 165), ("teg", 105), ("teg", 135), ("teg", 165)])
+
+    def test_voltages(self):
+        self.assertEqual(peg_phase.voltages("peg"), (3.0, 2.9))
+        self.assertEqual(peg_phase.voltages("teg"), (2.9, 3.0))
+        with self.assertRaises(ValueError):
+            peg_phase.voltages("both")
+
+
+class DeckText(unittest.TestCase):
+    def test_case_parameters_replace_the_default(self):
+        text = peg_phase.deck_text(".temp 27\n", "/tmp/cells.spice", "teg", 45)
+        self.assertIn(".param phase=45 peg_voc=2.9 teg_voc=3\n", text)
+        self.assertEqual(text.count(".param phase="), 1)
+        self.assertIn(".subckt gabtep ", text)
+        self.assertIn(".subckt gabtep_analog ", text)
+        self.assertIn(".subckt peg_source ", text)
+        self.assertNotIn(".include cells/", text)
+        self.assertNotIn("$ROOT", text)
+        self.assertIn(f"{peg_phase.ROOT}/build/rtl/sequencer.vvp", text)
+        self.assertIn(".include /tmp/cells.spice\n", text)
+        self.assertTrue(text.startswith(peg_phase.TEMPLATE.read_text().split("\n", 1)[0] + "\n.temp 27\n"))
+
+
+class ParseCase(unittest.TestCase):
+    def test_known_values(self):
+        values = peg_phase.parse_case(CASE_LOG)
+        self.assertAlmostEqual(values["margin_mv"], 11.8)
+        self.assertEqual(values["correct"], 1)
+        self.assertNotIn("second_strobe", values)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(ValueError):
+            peg_phase.parse_case(CASE_LOG.replace("margin_mv = 11.8\n", ""))
+
+    def test_empty_echo_fails(self):
+        with self.assertRaises(ValueError):
+            peg_phase.parse_case(CASE_LOG.replace("margin_mv = 11.8", "margin_mv = "))
+
+    def test_not_a_number_fails(self):
+        with self.assertRaises(ValueError):
+            peg_phase.parse_case(CASE_LOG.replace("11.8", "nan"))
+
+    def test_repeated_figure_fails(self):
+        with self.assertRaises(ValueError):
+            peg_phase.parse_case(CASE_LOG + "sel = 1\n")
+
+
+class Summary(unittest.TestCase):
+    def test_all_correct(self):
+        result = peg_phase.summary({("peg", 0): figures(12.0), ("teg", 135): figures(9.5), ("peg", 90): figures(11.0)})
+        self.assertEqual(result["correct_pct"], 100.0)
+        self.assertEqual(result["cases"], 3)
+        self.assertEqual(result["margin_mv"], 9.5)
+        self.assertEqual(result["worst_phase_deg"], 135)
+
+    def test_wrong_decision_counts_and_leads(self):
+        result = peg_phase.summary({("peg", 120): figures(-3.0, correct=0), ("teg", 0): figures(12.0)})
+        self.assertEqual(result["correct_pct"], 50.0)
+        self.assertEqual(result["margin_mv"], -3.0)
+        self.assertEqual(result["worst_phase_deg"], 120)
+
+    def test_no_cases_fails(self):
+        with self.assertRaises(ValueError):
+            peg_phase.summary({})
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,87 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import trim
+
+
+class TrimCode(unittest.TestCase):
+    def test_high_midpoint_lowers_the_code(self):
+        self.assertEqual(trim.trim_code(1.5), 6)
+
+    def test_low_midpoint_raises_the_code(self):
+        self.assertEqual(trim.trim_code(-1.5), 10)
+
+    def test_small_error_keeps_nominal(self):
+        self.assertEqual(trim.trim_code(0.3), 8)
+
+    def test_code_is_clamped(self):
+        self.assertEqual(trim.trim_code(-20.0), 15)
+        self.assertEqual(trim.trim_code(20.0), 0)
+
+
+class WorstError(unittest.TestCase):
+    def test_either_order(self):
+        self.assertEqual(trim.worst_error([0.4, -1.2]), 1.2)
+        self.assertEqual(trim.worst_error([-1.2, 0.4]), 1.2)
+
+    def test_empty_fails(self):
+        with self.assertRaises(ValueError):
+            trim.worst_error([])
+
+
+class ParseMidpoint(unittest.TestCase):
+    def test_known_value(self):
+        log = "Circuit: x\nteg_mean = 1.52\nmidpoint_error_pct = 1.3333\n"
+        self.assertAlmostEqual(trim.parse_midpoint(log), 1.3333)
+
+    def test_missing_line_fails(self):
+        with self.assertRaises(ValueError):
+            trim.parse_midpoint("teg_mean = 1.5\n")
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(ValueError):
+            trim.parse_midpoint("midpoint_error_pct = nan(x)\n")
+
+    def test_not_a_number_fails(self):
+        with self.assertRaises(ValueError):
+            trim.parse_midpoint("midpoint_error_pct = nan\n")
+
+    def test_two_lines_fail(self):
+        with self.assertRaises(ValueError):
+            trim.parse_midpoint("midpoint_error_pct = 1\nmidpoint_error_pct = 2\n")
+
+
+class CornerHeader(unittest.TestCase):
+    HEADER = "* tt\n.lib models mos_tt\n.option seed=3\n.temp 70\n.param vdd=1.3\n"
+
+    def test_temperature_and_supply_replaced(self):
+        text = trim.corner_header(self.HEADER, 27.0, 1.2)
+        self.assertIn(".temp 27\n", text)
+        self.assertIn(".param vdd=1.2\n", text)
+        self.assertNotIn("1.3", text)
+        self.assertIn(".option seed=3", text)
+
+    def test_header_without_supply_fails(self):
+        with self.assertRaises(ValueError):
+            trim.corner_header("* tt\n.temp 27\n", 27.0, 1.2)
+
+
+class DeckText(unittest.TestCase):
+    def test_markers_filled(self):
+        text = trim.deck_text(".temp 27\n", "/tmp/cells.spice", 3.3, 9)
+        self.assertIn("voc=3.3", text)
+        self.assertIn("vtrim0 trim0 0 {1*vdd}", text)
+        self.assertIn("vtrim1 trim1 0 {0*vdd}", text)
+        self.assertIn("vtrim3 trim3 0 {1*vdd}", text)
+        self.assertNotIn("@", text.replace("$&", ""))
+        self.assertNotIn(".include cells/", text)
+        self.assertIn(".subckt gabtep_analog", text)
+        self.assertIn(f"{trim.ROOT}/build/rtl/sequencer.vvp", text)
+        self.assertNotIn("$ROOT", text)
+
+
+if __name__ == "__main__":
+    unittest.main()

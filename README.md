@@ -1,0 +1,83 @@
+# Gabtep
+
+Gabtep is a dual-source energy-harvesting front end on IHP SG13G2 for the always-on domain of a
+battery-less microcontroller. It connects a thermoelectric generator (TEG) or a piezoelectric
+generator (PEG), whichever shows the higher open-circuit voltage, to a 47 uF store and holds that
+source at half its open-circuit voltage by fractional-open-circuit MPPT. It uses no inductor. The
+store (1.1 to 1.3 V) supplies the control, and PMOS power switches charge it directly from the
+source.
+
+Every 204.8 ms the sequencer opens both switches for 64 cycles of the 10 kHz clock. The TEG settles
+to its open-circuit voltage, the rectified PEG node reaches its peak, and in the last two cycles the
+select comparator picks the higher source and a two-stage sample-and-hold takes a trimmed eighth of
+its voltage. A threshold buffer copies the held level onto a resistor ladder, and two comparators
+watching a quarter of the source drive an SR latch that closes the switch above 1.05 VOC/2 and opens
+it below 0.95 VOC/2.
+
+```
+          +-----------+      +---------+   tap8   +-------------+ hold +-----------+ vh vm vl
+ teg -----+  divider  +------+         +---------->  sample_hold +----->  threshold +---------+
+   |      +-----------+      | source  |          +-------------+      |  buffer   |         |
+   |      +-----------+      |  mux    |   tap4                        +-----------+         |
+ rect ----+  divider  +------+         +---------------------------+                         |
+   |      +-----------+      +----^----+                           |  +------------------+   |
+   |           | teg8, peg8       | sel                            +-->  enable          <---+
+   |      +----v-------------+    |                                   |  comparators x2  |
+   |      | select_comparator+--cmp--> sequencer (rtl/sequencer.sv)   |  enable_latch    |
+   |      +------------------+    ^  strobe sample1 sample2 sw_*   <--+--------en--------+
+   |                              |
+ pega, pegb --> rectifier --peak--+        rail_select: vhigh = max(teg, rect, vdd)
+   |                                       bias: nbias, pbias for every block
+ teg, rect --> power_switch x2 --> sto (47 uF)  <-- vdd (control supply)
+```
+
+Each block is a hand-written SPICE subcircuit in `cells/`, the analog top is
+`cells/gabtep_analog.spice`, and `cells/gabtep.spice` joins it to the sequencer, which ngspice runs
+through d_cosim and Icarus Verilog. The datasheet is `doc/datasheet.rst`, the design review
+`doc/design_review.rst`, and the design failures met so far are in `doc/failures.rst`.
+
+## Results
+
+All figures come from one `signoff run signoff/gabtep.toml` of 2026-12-23 on the committed netlists
+(schematic, with estimated wire loads). Where a row gives no figure, its runs stopped with
+"timestep too small" and the row is open in `signoff/pending`.
+
+| Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| TEG window power, PEG at 2.6 V | >= 95 % | not measured | not measured | not measured | schematic |
+| TEG window power, PEG absent | >= 95 % | 99.86 % | 99.81 % | not measured | schematic |
+| source choice, PEG absent | 1 | 1 | 1 | not measured | schematic |
+| control power from the store, PEG absent | < 6 uW | 0.91 uW | 0.70 uW | | schematic |
+| untrimmed midpoint error, TEG 3.0 V | reported | -1.63 % | not measured | not measured | schematic |
+| trimmed midpoint error, TEG 3.0 V | <= 3 % | -0.24 % | not measured | not measured | schematic |
+| rectifier into 1.5 V, of C VOC^2 f | >= 85 % | 99.36 % | 99.69 % | 98.62 % | schematic |
+| rectified node after ten cycles, of VOC | >= 90 % | 99.11 % | 98.94 % | not measured | schematic |
+| source selection, 100 mV apart | 100 % | 100 % | 100 % | 100 % | schematic |
+| hold droop over 204.8 ms | < 1 % | | | 0.011 % | schematic |
+| first closure after reset, TEG 2.4 V | <= 8 ms | | 6.35 ms | | schematic |
+| threshold buffer phase margin | >= 60 deg | 79.8 deg | 83.2 deg | 72.1 deg | schematic |
+| bias settling after the store ramp | <= 500 us | 91.7 us | 94.0 us | 70.7 us | schematic |
+
+The first-closure and window figures with the PEG absent are whole-circuit runs from reset with the
+sequencer in Icarus through d_cosim. No figure comes from an extracted layout or from the model yet.
+
+Rows that are not met, and parts not yet built, are listed in `signoff/pending`, which the test
+command prints.
+
+## Tools
+
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3, GNU make, the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list.
+
+## Use
+
+Run the whole circuit at the typical corner and print its figures:
+
+    make system
+
+Run the tests (the project's unit tests, then `signoff run` on every configuration in `signoff/`):
+
+    make test
+
+`make system CORNER=slow` runs the same bench at another locked corner.
