@@ -30,8 +30,8 @@ xd4 d3 0 0 rhigh w=0.5u l=460u
 xlp sync peak vdd vdd sg13_lv_pmos w=1u l=0.13u
 xln sync peak 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
-.option method=gear reltol=1e-4 chgtol=1e-18 trtol=3
-.save v(rect) v(peak) v(pega) v(pegb)
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18 trtol=3
+.save v(rect) v(peak) v(pega) v(pegb) v(xr.gatea) v(xr.gateb)
 .control
 tran 1u 125m 0 2u
 meas tran vlow find v(rect) at=125m
@@ -46,6 +46,18 @@ let edgeslow = mean(rising)*length(rising)
 set pctlow = $&pctlow
 set edgeslow = $&edgeslow
 
+* diode edges in the last three half-cycles
+let gate_a = v(xr.gatea)
+let gate_b = v(xr.gateb)
+let rail = v(rect)
+let first_window = 102.6m
+let windows = 3
+.endc
+.include benches/turn_ons.ctl
+.control
+set onsmaxlow = $&turn_ons_max
+set onsminlow = $&turn_ons_min
+
 alterparam voc = 3.3
 reset
 tran 1u 125m 0 2u
@@ -58,6 +70,14 @@ let before = high[0,n-2]
 let late = time[1,n-1] ge 100m
 let rising = (now gt before)*late
 let edgeshigh = mean(rising)*length(rising)
+let gate_a = v(xr.gatea)
+let gate_b = v(xr.gateb)
+let rail = v(rect)
+let first_window = 102.6m
+let windows = 3
+.endc
+.include benches/turn_ons.ctl
+.control
 
 let pct = $pctlow
 if pcthigh < pct
@@ -67,7 +87,15 @@ let edges = $edgeslow
 if edgeshigh < edges
   let edges = edgeshigh
 end
+if $onsmaxlow > turn_ons_max
+  let turn_ons_max = $onsmaxlow
+end
+if $onsminlow < turn_ons_min
+  let turn_ons_min = $onsminlow
+end
 echo "peak_pct = $&pct"
 echo "peak_edges = $&edges"
+echo "turn_ons_max = $&turn_ons_max"
+echo "turn_ons_min = $&turn_ons_min"
 .endc
 .end

@@ -29,7 +29,7 @@ xln sync peak 0 0 sg13_lv_nmos w=0.5u l=0.13u
 * generator's floating terminal parked on rect with its comparator at the trip point.
 .ic v(pega)=0 v(pegb)=0
 
-.option method=gear reltol=1e-4 chgtol=1e-18 trtol=3
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18 trtol=3
 .save v(pega) v(pegb) v(rect) v(load) v(peak) v(xr.gatea) v(xr.gateb) i(vload)
 .control
 tran 0.5u 62.5m 0 2u
@@ -48,8 +48,21 @@ meas tran da max dropa from=12.5m to=62.5m
 meas tran db max dropb from=12.5m to=62.5m
 let drop = 1000*max(da, db)
 
+* diode edges in the last seven half-cycles
+let gate_a = v(xr.gatea)
+let gate_b = v(xr.gateb)
+let rail = v(rect)
+let first_window = 15.1m
+let windows = 7
+.endc
+.include benches/turn_ons.ctl
+.control
 echo "efficiency_pct = $&efficiency"
 echo "conduction_drop_mv = $&drop"
+echo "turn_ons_max = $&turn_ons_max"
+echo "turn_ons_min = $&turn_ons_min"
+echo "turn_offs_max = $&turn_offs_max"
+echo "turn_offs_min = $&turn_offs_min"
 
 * static load with the generator stopped
 alterparam ipeak = 0

@@ -23,7 +23,7 @@ vtrim3 trim3 0 @TRIM3@
 vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
 vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 chgtol=1e-17
 .save v(teg) v(xdut.sw_teg)
 .control
 tran 10n 8.6m 0 1u uic

@@ -14,6 +14,11 @@ xs1 kick vss vdd vdd sg13_lv_pmos w=0.15u l=100u $ weak pull-up, a few nA
 xs2 kick nbias vss vss sg13_lv_nmos w=8u l=1u $ strong, holds kick near vss once running
 xs3 pbias kick vss vss sg13_lv_nmos w=0.5u l=1u $ pulls pbias down while the loop is dead
 
+* decoupling
+* Every switched mirror kicks these lines at its edges, and with only wire capacitance the
+* kick reached the self-biased loop and stalled the solver at the edge.
+xcn nbias vss cap_cmim w=26u l=26u $ 1 pf, far above the edge charge of any mirror gate
+xcp vdd pbias cap_cmim w=26u l=26u $ 1 pf, holds vsg of every pmos unit through an edge
 xcw1 nbias vss cparasitic c=10f
 xcw2 pbias vss cparasitic c=10f
 xcw3 kick vss cparasitic c=2f

@@ -14,25 +14,52 @@ xpb pegb gateb rect rect sg13_hv_pmos w=160u l=0.4u ng=16 $ about 65 ohm, 20 mv 
 * sg13_hv sinks mirrored from a copy of the reference.
 xs1 s1 nbias vss vss sg13_lv_nmos w=1u l=4u $ unit sink, 50 na
 xc1 ref vdd s1 vss sg13_hv_nmos w=1u l=1u $ cascode keeps the sink below vdd
-xcopy sink ref rect rect sg13_hv_pmos w=10.5u l=2u ng=10 $ copy of the reference, 50 na
-xsd sink sink vss vss sg13_hv_nmos w=1u l=4u $ mirror diode
-xs2 cmpa sink vss vss sg13_hv_nmos w=1u l=4u $ comparator sink, 50 na
-xs3 cmpb sink vss vss sg13_hv_nmos w=1u l=4u $ comparator sink, 50 na
+xcopy sink ref rect rect sg13_hv_pmos w=20u l=4u ng=10 $ matched to the reference, 50 na
+xsd sink sink vss vss sg13_hv_nmos w=4u l=40u $ mirror diode, large for 0.5 mv of offset
+xs2 cmpa sink vss vss sg13_hv_nmos w=4u l=40u $ comparator sink, 50 na
+xs3 cmpb sink vss vss sg13_hv_nmos w=4u l=40u $ comparator sink, 50 na
 
 * hysteresis
-* An idle comparator sinks a second unit, so it turns on about 20 mV above rect and off at 1 mV.
-* Without it the diode chatters near zero current and the peak flag with it. The unit is
-* switched in series rather than steered to rect, because a steered unit leaves its drain
-* near rect and kicks the comparator back up as the diode turns off.
-xs5 ha sink vss vss sg13_hv_nmos w=1u l=4u $ hysteresis unit, 50 na
+* An armed comparator that is idle sinks a second unit, so it turns on about 20 mV above rect.
+xs5 ha sink vss vss sg13_hv_nmos w=4u l=40u $ hysteresis unit, 50 na
 xha cmpa nota ha vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
-xs6 hb sink vss vss sg13_hv_nmos w=1u l=4u $ hysteresis unit, 50 na
+xs6 hb sink vss vss sg13_hv_nmos w=4u l=40u $ hysteresis unit, 50 na
 xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
 
+* one conduction per half-cycle
+* A diode that has conducted is held off until the other terminal swings high. Without this,
+* a diode that turns off with current left (offset, or rect pulled down by the power switch)
+* turns on again within microseconds and chatters to the end of the half-cycle.
+xda cmpa nota da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
+xdb da spenta vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
+xdc cmpb notb dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
+xdd dc spentb vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
+
+* spent latches, set by the diode's own gate command, cleared by the other terminal
+xla1 la1 pegb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xla2 spenta armeda la1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xla3 spenta pegb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xla4 spenta armeda vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xla5 la5 ona rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xla6 armeda spenta la5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xla7 armeda ona vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xla8 armeda spenta vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xlb1 lb1 pega rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xlb2 spentb armedb lb1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xlb3 spentb pega vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xlb4 spentb armedb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xlb5 lb5 onb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xlb6 armedb spentb lb5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xlb7 armedb onb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xlb8 armedb spentb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+
 * common-gate comparators
-xref ref ref rect rect sg13_hv_pmos w=10.5u l=2u ng=10 $ shared reference, 5% wide for offset
-xsa cmpa ref pega pega sg13_hv_pmos w=10u l=2u ng=10 $ matched to the reference, long for dibl
-xsb cmpb ref pegb pegb sg13_hv_pmos w=10u l=2u ng=10 $ matched to the reference, long for dibl
+* The sensing devices are slightly wider than the reference, so a conducting diode turns off
+* at a reverse drop of about a millivolt, once its current has ended. A larger reverse drop
+* discharges rect into the generator after every crest, and the open interval's peak falls short.
+xref ref ref rect rect sg13_hv_pmos w=20u l=4u ng=10 $ shared reference, 0.7 mv sigma against each sense device
+xsa cmpa ref pega pega sg13_hv_pmos w=20.6u l=4u ng=10 $ 3% wide, turns off near -1 mv
+xsb cmpb ref pegb pegb sg13_hv_pmos w=20.6u l=4u ng=10 $ 3% wide, turns off near -1 mv
 
 * gate drivers on rect
 * The first stage is a Schmitt trigger. With a plain inverter the chain can settle half on
@@ -77,4 +104,18 @@ xw4 gatea vss cparasitic c=20f
 xw5 gateb vss cparasitic c=20f
 xw6 idle vss cparasitic c=5f
 xw7 peak vss cparasitic c=5f
+xw9 ta1 vss cparasitic c=2f
+xw10 ta4 vss cparasitic c=2f
+xw11 nota vss cparasitic c=3f
+xw12 ona vss cparasitic c=3f
+xw13 tb1 vss cparasitic c=2f
+xw14 tb4 vss cparasitic c=2f
+xw15 notb vss cparasitic c=3f
+xw16 onb vss cparasitic c=3f
+xw17 spenta vss cparasitic c=3f
+xw18 armeda vss cparasitic c=3f
+xw19 spentb vss cparasitic c=3f
+xw20 armedb vss cparasitic c=3f
+xw21 da vss cparasitic c=1f
+xw22 dc vss cparasitic c=1f
 .ends
