@@ -4,9 +4,11 @@ rsource open out 20k
 csource out 0 47n
 .ends
 
+* The capacitor starts at the voltage of a generator already in steady state. Started empty,
+* a sinusoidal current leaves VOC*cos(phase) of offset on it, and the rectifier collects that too.
 .subckt peg_source a b voc=3.0 phase=0
 isource b a sin(0 {6.2832*80*0.2u*voc} 80 0 0 {phase})
-csource a b 0.2u
+csource a b 0.2u ic={-voc*cos(phase*3.14159265/180)}
 rleak_a a 0 1g
 rleak_b b 0 1g
 .ends

@@ -7,7 +7,9 @@ xb vdd 0 pbias nbias bias
 xr pega pegb rect peak vdd 0 nbias rectifier
 
 * piezo generator
-ipeg pegb pega sin(0 {ipeak} 80)
+* It starts at a zero crossing of its open-circuit voltage, as in steady state, so that no
+* offset from an empty generator capacitor helps the first cycles.
+ipeg pegb pega sin(0 {ipeak} 80 0 0 90)
 cpeg pega pegb 0.2u
 
 * lead and pad capacitance
@@ -50,7 +52,7 @@ set edgeslow = $&edgeslow
 let gate_a = v(xr.gatea)
 let gate_b = v(xr.gateb)
 let rail = v(rect)
-let first_window = 102.6m
+let first_window = 105.725m
 let windows = 3
 .endc
 .include benches/turn_ons.ctl
@@ -73,7 +75,7 @@ let edgeshigh = mean(rising)*length(rising)
 let gate_a = v(xr.gatea)
 let gate_b = v(xr.gateb)
 let rail = v(rect)
-let first_window = 102.6m
+let first_window = 105.725m
 let windows = 3
 .endc
 .include benches/turn_ons.ctl

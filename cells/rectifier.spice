@@ -30,19 +30,24 @@ xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
 * A diode that has conducted is held off until the other terminal swings high. Without this,
 * a diode that turns off with current left (offset, or rect pulled down by the power switch)
 * turns on again within microseconds and chatters to the end of the half-cycle.
-xda cmpa nota da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
+xda cmpa gatea da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while the diode gate is off
 xdb da spenta vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
-xdc cmpb notb dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
+xdc cmpb gateb dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while the diode gate is off
 xdd dc spentb vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
 
 * spent latches, set by the diode's own gate command, cleared by the other terminal
+* The set side pulls down through a 50 nA unit, so spent rises a fraction of a microsecond
+* after the turn-on, well after the diode gate has opened the clamp's series switch. A fast
+* set clamped the comparator in the middle of a slow turn-on and left the half-cycle to the
+* body diode.
 xla1 la1 pegb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla2 spenta armeda la1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla3 spenta pegb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla4 spenta armeda vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla5 la5 ona rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla6 armeda spenta la5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
-xla7 armeda ona vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xla7 armeda sink la7 vss sg13_hv_nmos w=4u l=40u $ 50 na unit, slow set
+xla9 la7 ona vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla8 armeda spenta vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb1 lb1 pega rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb2 spentb armedb lb1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
@@ -50,7 +55,8 @@ xlb3 spentb pega vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb4 spentb armedb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb5 lb5 onb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb6 armedb spentb lb5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
-xlb7 armedb onb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xlb7 armedb sink lb7 vss sg13_hv_nmos w=4u l=40u $ 50 na unit, slow set
+xlb9 lb7 onb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb8 armedb spentb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 
 * common-gate comparators
@@ -62,24 +68,21 @@ xsa cmpa ref pega pega sg13_hv_pmos w=20.6u l=4u ng=10 $ 3% wide, turns off near
 xsb cmpb ref pegb pegb sg13_hv_pmos w=20.6u l=4u ng=10 $ 3% wide, turns off near -1 mv
 
 * gate drivers on rect
-* The first stage is a Schmitt trigger. With a plain inverter the chain can settle half on
-* after a peak, and the crowbar current of the last stage then pulls rect down after pega.
-xta1 nota cmpa ta1 vss sg13_hv_nmos w=0.5u l=1u $ schmitt stack
-xta2 ta1 cmpa vss vss sg13_hv_nmos w=0.5u l=1u $ schmitt stack
-xta3 rect nota ta1 vss sg13_hv_nmos w=0.5u l=1u $ schmitt feedback
-xta4 nota cmpa ta4 rect sg13_hv_pmos w=0.5u l=1u $ schmitt stack
-xta5 ta4 cmpa rect rect sg13_hv_pmos w=0.5u l=1u $ schmitt stack
-xta6 vss nota ta4 rect sg13_hv_pmos w=0.5u l=1u $ schmitt feedback
+* The first stage is a plain stacked inverter. The comparator's switched hysteresis unit and the
+* spent clamp already make cmpa decisive, and a Schmitt stage on these femtofarad nodes stopped
+* the transient solver at the flip of a slow turn-on near the crest.
+xta1 nota cmpa ta1 vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
+xta2 ta1 cmpa vss vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
+xta4 nota cmpa ta4 rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
+xta5 ta4 cmpa rect rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
 xia2p ona nota rect rect sg13_hv_pmos w=1u l=0.4u $ small
 xia2n ona nota vss vss sg13_hv_nmos w=0.5u l=0.45u $ small
 xia3p gatea ona rect rect sg13_hv_pmos w=4u l=0.4u $ drives the diode gate
 xia3n gatea ona vss vss sg13_hv_nmos w=2u l=0.45u $ drives the diode gate
-xtb1 notb cmpb tb1 vss sg13_hv_nmos w=0.5u l=1u $ schmitt stack
-xtb2 tb1 cmpb vss vss sg13_hv_nmos w=0.5u l=1u $ schmitt stack
-xtb3 rect notb tb1 vss sg13_hv_nmos w=0.5u l=1u $ schmitt feedback
-xtb4 notb cmpb tb4 rect sg13_hv_pmos w=0.5u l=1u $ schmitt stack
-xtb5 tb4 cmpb rect rect sg13_hv_pmos w=0.5u l=1u $ schmitt stack
-xtb6 vss notb tb4 rect sg13_hv_pmos w=0.5u l=1u $ schmitt feedback
+xtb1 notb cmpb tb1 vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
+xtb2 tb1 cmpb vss vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
+xtb4 notb cmpb tb4 rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
+xtb5 tb4 cmpb rect rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
 xib2p onb notb rect rect sg13_hv_pmos w=1u l=0.4u $ small
 xib2n onb notb vss vss sg13_hv_nmos w=0.5u l=0.45u $ small
 xib3p gateb onb rect rect sg13_hv_pmos w=4u l=0.4u $ drives the diode gate
@@ -104,12 +107,12 @@ xw4 gatea vss cparasitic c=20f
 xw5 gateb vss cparasitic c=20f
 xw6 idle vss cparasitic c=5f
 xw7 peak vss cparasitic c=5f
-xw9 ta1 vss cparasitic c=2f
-xw10 ta4 vss cparasitic c=2f
+xw9 ta1 vss cparasitic c=1f
+xw10 ta4 vss cparasitic c=1f
 xw11 nota vss cparasitic c=3f
 xw12 ona vss cparasitic c=3f
-xw13 tb1 vss cparasitic c=2f
-xw14 tb4 vss cparasitic c=2f
+xw13 tb1 vss cparasitic c=1f
+xw14 tb4 vss cparasitic c=1f
 xw15 notb vss cparasitic c=3f
 xw16 onb vss cparasitic c=3f
 xw17 spenta vss cparasitic c=3f

@@ -90,3 +90,70 @@ and is closed by the fix shown, unless the last column says otherwise.
        and takes its rising edge.
      - ``rect_start`` (``peak_edges``) and ``peg_phase``, whose one completed case opened the
        interval 254 us after the last rising edge of ``peak``; the full sweep is listed as not run
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor-level cut was read as committed and run from a clean clone, with waveforms
+taken from the decks that the sign-off writes. Its findings and their state are below. Figures are
+schematic and typical unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A rectifier diode turned off at a forward drop of 2.5 mV while 40 uA still flowed, turned on
+       again at 36 mV, and chattered every 78 us to the end of each conduction phase. Every
+       whole-circuit run with a PEG stopped at one of these edges.
+     - critical
+     - The sensing devices are 3% wider than the reference, so a diode turns off at about 1 mV of
+       reverse drop. A spent latch for each diode clamps its comparator from its turn-off until
+       the other terminal swings high, so a diode conducts once per half-cycle whatever its
+       offset. The Schmitt stage that stalled the solver at a slow turn-on is a plain inverter.
+     - the project's rows ``rectifier_turn_ons``, ``rectifier_turn_ons_missed`` and
+       ``rect_start_turn_ons`` at every corner, and ``peg_turn_ons`` in the whole circuit
+   * - 2
+     - ``make system`` stopped at 5.57 ms on a clean clone, and the results table did not say so.
+     - high
+     - Finding 1. The results table shows what a clean clone gives.
+     - ``system`` at the typical corner
+   * - 3
+     - Whole-circuit runs stopped away from the rectifier: ``peg_system`` at a slow turn-on near the
+       crest, and runs with the PEG absent within microseconds of a TEG switch event.
+     - high
+     - The rectifier's first driver stage is no longer regenerative. The runs with the PEG absent
+       are run at every corner, and any stop is listed with its time.
+     - ``system``, ``system_alone`` and ``startup`` at their corners; the store and VOC extremes
+       are not run yet and are listed
+   * - 4
+     - ``peg_system`` simulated 115 ms, and a PEG case cost tens of CPU-minutes.
+     - medium
+     - ``peg_system`` starts from ``rect`` stated near its peak, runs 25 ms from reset, and measures
+       one whole PEG cycle of tracking in the first period after reset.
+     - ``peg_system``, whose wall time the sign-off log shows
+   * - 5
+     - The ``peg_phase`` cases had not run, and the one that ran saw ``rect`` sag 76 mV before the
+       strobe.
+     - medium
+     - Not repaired yet. The PEG bench model's start-up offset (Design failures, PEG generator
+       offset) was one cause of false ``rect`` levels and is removed.
+     - listed as open
+   * - 6
+     - ``nbias`` and ``pbias`` carried 10 fF each, and switching edges stalled the solver at
+       "trouble with node nbias".
+     - high
+     - A 1 pF cap_cmim on each line at the bias block.
+     - ``bias`` at every corner, ``select`` with its mismatch samples, ``rect_start`` at the fast
+       corner
+   * - 7
+     - In ``system`` at the slow corner the enable latch flipped with both inputs low, because the
+       default charge tolerance exceeds the charge on its 5 fF nodes.
+     - high
+     - Every whole-circuit bench runs with chgtol 1e-17 C.
+     - ``system`` at the slow corner

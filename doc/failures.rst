@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first transistor-level cut, with its cause and the
-fix that was taken.
+Each entry is a failure met while building and repairing the transistor-level circuit, with its
+cause and the fix that was taken.
 
 Whole-circuit operating point
 -----------------------------
@@ -129,3 +129,59 @@ capacitance carries that capacitor's rounding noise in its branch current at sho
 exceeded the current tolerance and ended runs with "timestep too small" on the ammeter's branch. The
 store in the benches now has 0.1 Ohm of series resistance between the capacitor and the node that the
 ammeter measures, and no ammeter sits on a generator terminal.
+
+Rectifier chatter at the end of conduction
+------------------------------------------
+
+Every whole-circuit run with a PEG stopped with "timestep too small" at a rectifier edge. The shared
+reference device of the common-gate comparators was 5% wider than the sensing devices, so a diode
+turned off at a forward drop of about 2.5 mV while 40 uA still flowed. The comparator and the diode
+then formed a loop that held the drop at the threshold, and with ``rect`` pulled down by the power
+switch the diode turned on again every 78 us to the end of the half-cycle. The sensing devices are
+now 3% wider than the reference, so a diode turns off at a reverse drop of about 1 mV, once its
+current has ended. A latch for each diode, set by its own gate command and cleared when the other
+terminal swings high, then clamps that comparator, so a diode that turns off early through offset
+cannot turn on again in the same half-cycle. The ``rectifier``, ``rect_start`` and ``peg_system``
+benches count the turn-ons in each half-cycle.
+
+Reverse drop and the open-interval peak
+---------------------------------------
+
+The first repair set the turn-off at a reverse drop of 5 mV (sensing devices 15% wide), then 3 mV
+(8% wide). Efficiency into 1.5 V fell to 90.7% and 96.4% at the typical corner, and ``rect_start``
+reached only 86.8% of VOC at the fast corner. With the switch open, ``rect`` hangs on the generator's
+capacitance through the conducting diode after the crest. Both capacitances then discharge together
+while the reverse drop grows at half the rate, so the loss grows with the square of the threshold and
+``rect`` ends up to 0.3 V below its peak. The turn-off now sits at about 1 mV of reverse drop, and the
+spent latch, not the threshold, guards against a second turn-on.
+
+Schmitt stage at a slow turn-on
+-------------------------------
+
+With ``rect`` unloaded near the PEG's crest the forward drop grows at a few microvolts per
+microsecond, and the comparator output crosses the first gate-driver stage slowly. That stage was a
+Schmitt trigger, and its regenerative flip on femtofarad nodes stopped the transient solver (3.1 ms
+into the ``peg_system`` deck with the sequencer idle). The stage is now a plain stacked inverter. The
+comparator's switched hysteresis unit gives the regeneration on ``cmpa``, which carries tens of
+femtofarads, and the run goes through.
+
+PEG generator offset
+--------------------
+
+The PEG bench model started with its 0.2 uF uncharged while its current started at a zero crossing,
+which leaves VOC cos(phase) of offset on the capacitor. In ``peg_system`` with ``rect`` stated near
+its peak, the rectifier collected that offset, ``rect`` reached 4.44 V from a 3.0 V generator, and the
+PEG was sampled and tracked at that level. The generator's capacitor now starts at the voltage it has
+in steady state, and ``rect_start`` starts its generator at a zero crossing of its open-circuit
+voltage.
+
+Bias lines and latch flips in whole-circuit runs
+------------------------------------------------
+
+``nbias`` and ``pbias`` held 10 fF of wire and fed the gates of every switched mirror, so each edge
+coupled into the self-biased loop. Select mismatch samples and ``rect_start`` at the fast corner
+stopped with "trouble with node nbias". Each line now carries a 1 pF cap_cmim at the bias block. In
+``system`` at the slow corner the enable latch flipped and returned within 11 ns with both inputs
+low, because the default charge tolerance of 1e-14 C exceeds the charge on its 5 fF nodes and the
+truncation-error control could not see them move across a long step. The whole-circuit benches now
+run with chgtol 1e-17 C.
