@@ -1,17 +1,21 @@
 tracked midpoint after the first sample of a settled open-circuit TEG
 .include cells/gabtep.spice
 .include benches/generators.spice
-xdut teg pega pegb rect sto vddpin 0 clk rst_n trim0 trim1 trim2 trim3
+xdut tegpin pega pegb rect sto vddpin 0 clk rst_n trim0 trim1 trim2 trim3
 + gabtep
 
 * TEG and idle PEG
 xteg teg teg_source voc=@VOC@
+vload teg tegpin 0
 xpeg pega pegb peg_source voc=0
 crect rect 0 0.2u
 xstore sto vddpin store_supply
 
-* stated start, TEG settled at open circuit, hold capacitors empty
-.ic v(teg)=@VOC@ v(xstore.charge)={vdd} v(sto)={vdd} v(rect)=0
+* stated start, hold capacitors empty
+* The TEG starts at its open-circuit voltage less the drop of the circuit's own load in its
+* 20 kOhm, taken from a short run before this one. A TEG started at VOC would still be settling
+* at the sample with about 0.4% of error, because the open interval here is much shorter than 6 tau.
+.ic v(teg)=@TEG_START@ v(xstore.charge)={vdd} v(sto)={vdd} v(rect)=0
 
 * static trim code
 vtrim0 trim0 0 @TRIM0@
@@ -20,17 +24,30 @@ vtrim2 trim2 0 @TRIM2@
 vtrim3 trim3 0 @TRIM3@
 
 * clock and reset
-vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
-vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
+* Counts 1 to 60 of the open interval run at 1 MHz to save simulated time. From count 60 on the
+* clock is the real 10 kHz, so the strobe, both samples and tracking keep their real timing.
+* The clock also runs during reset, because the sequencer's registers take a reset asserted
+* from time zero only at a clock edge.
+vrst rst_n 0 pwl(0 0 20u 0 20.05u {vdd})
+vfast clk clk_real pulse(0 {vdd} 10.5u 10n 10n 490n 1u 70)
+vreal clk_real 0 pulse(0 {vdd} 179.5u 50n 50n 49.95u 100u)
 
 .option method=gear reltol=1e-3 chgtol=1e-17
-.save v(teg) v(xdut.sw_teg)
+.save v(teg) v(xdut.sw_teg) i(vload)
 .control
-tran 10n 8.6m 0 1u uic
+tran 10n 1.45m 0 1u uic
 
-* mean over eight whole switching cycles
-meas tran cycle_start when v(xdut.sw_teg)=0.6 rise=1 td=7m
-meas tran cycle_end when v(xdut.sw_teg)=0.6 rise=9 td=7m
+* drift of the stated start up to the sample
+meas tran teg_reset find v(teg) at=20u
+meas tran teg_sampled find v(teg) at=429u
+let teg_drift_mv = 1000*(teg_sampled - teg_reset)
+echo "teg_drift_mv = $&teg_drift_mv"
+
+* mean over four whole switching cycles
+* Tracking starts at 0.48 ms and is periodic from its second closure, so the mean starts at
+* the first closure after 0.6 ms. The stop time leaves room for cycles of up to 170 us.
+meas tran cycle_start when v(xdut.sw_teg)=0.6 rise=1 td=0.6m
+meas tran cycle_end when v(xdut.sw_teg)=0.6 rise=5 td=0.6m
 meas tran teg_mean avg v(teg) from=$&cycle_start to=$&cycle_end
 let midpoint_error_pct = 100*(teg_mean/(@VOC@/2) - 1)
 echo "midpoint_error_pct = $&midpoint_error_pct"

@@ -49,9 +49,41 @@ class ParseMidpoint(unittest.TestCase):
         with self.assertRaises(ValueError):
             trim.parse_midpoint("midpoint_error_pct = nan\n")
 
+    def test_empty_value_fails(self):
+        with self.assertRaises(ValueError):
+            trim.parse_midpoint("midpoint_error_pct = \n")
+
     def test_two_lines_fail(self):
         with self.assertRaises(ValueError):
             trim.parse_midpoint("midpoint_error_pct = 1\nmidpoint_error_pct = 2\n")
+
+
+class SettledTeg(unittest.TestCase):
+    def test_known_load(self):
+        log = "teg_load = 1e-06\nteg_load_ua = 1.0\n"
+        self.assertAlmostEqual(trim.settled_teg(log, 3.0), 2.98, places=9)
+
+    def test_load_scales_the_drop(self):
+        log = "teg_load_ua = 2.5\n"
+        self.assertAlmostEqual(trim.settled_teg(log, 3.3), 3.25, places=9)
+
+    def test_missing_load_fails(self):
+        with self.assertRaises(ValueError):
+            trim.settled_teg("teg_load = 1e-06\n", 3.0)
+
+    def test_garbled_load_fails(self):
+        with self.assertRaises(ValueError):
+            trim.settled_teg("teg_load_ua = 0.97x\n", 3.0)
+
+    def test_reversed_load_fails(self):
+        with self.assertRaises(ValueError):
+            trim.settled_teg("teg_load_ua = -1.0\n", 3.0)
+
+    def test_implausible_load_fails(self):
+        with self.assertRaises(ValueError):
+            trim.settled_teg("teg_load_ua = 0\n", 3.0)
+        with self.assertRaises(ValueError):
+            trim.settled_teg("teg_load_ua = 1000\n", 3.0)
 
 
 class CornerHeader(unittest.TestCase):
@@ -71,8 +103,9 @@ class CornerHeader(unittest.TestCase):
 
 class DeckText(unittest.TestCase):
     def test_markers_filled(self):
-        text = trim.deck_text(".temp 27\n", "/tmp/cells.spice", 3.3, 9)
+        text = trim.deck_text(".temp 27\n", "/tmp/cells.spice", 3.3, 9, 3.2781234)
         self.assertIn("voc=3.3", text)
+        self.assertIn(".ic v(teg)=3.278123 ", text)
         self.assertIn("vtrim0 trim0 0 {1*vdd}", text)
         self.assertIn("vtrim1 trim1 0 {0*vdd}", text)
         self.assertIn("vtrim3 trim3 0 {1*vdd}", text)
@@ -81,6 +114,16 @@ class DeckText(unittest.TestCase):
         self.assertIn(".subckt gabtep_analog", text)
         self.assertIn(f"{trim.ROOT}/build/rtl/sequencer.vvp", text)
         self.assertNotIn("$ROOT", text)
+
+    def test_load_run_replaces_the_control_block(self):
+        text = trim.load_deck_text(".temp 27\n", "/tmp/cells.spice", 3.0, 8)
+        self.assertIn(".ic v(teg)=3.000000 ", text)
+        self.assertEqual(text.count(".control"), 1)
+        self.assertEqual(text.count(".endc"), 1)
+        self.assertIn("tran 10n 60u 0 1u uic", text)
+        self.assertIn("teg_load_ua", text)
+        self.assertNotIn("midpoint_error_pct", text)
+        self.assertIn("vload teg tegpin 0", text)
 
 
 if __name__ == "__main__":

@@ -13,8 +13,16 @@ STEP_PCT = 0.75
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 VOC_LEVELS = (3.0, 3.3)
+TEG_RESISTANCE = 20e3
 
-FIGURE = re.compile(r"^midpoint_error_pct\s*=\s*(\S+)\s*$")
+# The stated start needs the TEG's level under the circuit's own load, which this short run
+# finds with the sequencer still in reset.
+LOAD_CONTROL = """.control
+tran 10n 60u 0 1u uic
+meas tran teg_load avg i(vload) from=30u to=60u
+let teg_load_ua = 1e6*teg_load
+echo "teg_load_ua = $&teg_load_ua"
+.endc"""
 
 
 def trim_code(untrimmed_error_pct):
@@ -29,18 +37,32 @@ def worst_error(values):
     return max(abs(value) for value in values)
 
 
-def parse_midpoint(log_text):
+def parse_figure(log_text, name):
+    pattern = re.compile(rf"^{name}\s*=\s*(\S+)\s*$")
     values = []
     for line in log_text.splitlines():
-        match = FIGURE.match(line.strip())
+        match = pattern.match(line.strip())
         if match:
             value = float(match.group(1))
             if not math.isfinite(value):
-                raise ValueError(f"midpoint_error_pct is {value}")
+                raise ValueError(f"{name} is {value}")
             values.append(value)
     if len(values) != 1:
-        raise ValueError(f"expected one midpoint_error_pct line, found {len(values)}")
+        raise ValueError(f"expected one {name} line, found {len(values)}")
     return values[0]
+
+
+def parse_midpoint(log_text):
+    return parse_figure(log_text, "midpoint_error_pct")
+
+
+def settled_teg(log_text, voc):
+    """Open-circuit level of the TEG under the load that the load run printed."""
+    load_ua = parse_figure(log_text, "teg_load_ua")
+    drop = TEG_RESISTANCE * load_ua * 1e-6
+    if not 0 < drop < 0.05 * voc:
+        raise ValueError(f"TEG load of {load_ua:g} uA is out of range")
+    return voc - drop
 
 
 def corner_header(header_text, temp, vdd):
@@ -74,11 +96,12 @@ def inline_includes(text, depth=0):
     return re.sub(r"^\.include ((?:cells|benches)/\S+)\s*$", expand, text, flags=re.MULTILINE)
 
 
-def deck_text(header, netlist, voc, code):
+def deck_text(header, netlist, voc, code, teg_start):
     body = TEMPLATE.read_text()
     title, rest = body.split("\n", 1)
     bits = {f"@TRIM{bit}@": f"{((code >> bit) & 1) * 1.0:g}*vdd" for bit in range(4)}
     rest = rest.replace("@VOC@", f"{voc:g}")
+    rest = rest.replace("@TEG_START@", f"{teg_start:.6f}")
     rest = inline_includes(rest)
     for marker, value in bits.items():
         rest = rest.replace(marker, "{" + value + "}")
@@ -87,9 +110,18 @@ def deck_text(header, netlist, voc, code):
     return f"{title}\n{header}.include {netlist}\n{rest}"
 
 
+def load_deck_text(header, netlist, voc, code):
+    text = deck_text(header, netlist, voc, code, voc)
+    text, count = re.subn(r"^\.control$.*?^\.endc$", lambda match: LOAD_CONTROL, text,
+                          flags=re.MULTILINE | re.DOTALL)
+    if count != 1:
+        raise ValueError("the trim deck has no single .control block")
+    return text
+
+
 def spiceinit():
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
         lines.append(f"osdi {kit / 'osdi' / (model + '.osdi')}")
     return "\n".join(lines) + "\n"
@@ -105,7 +137,13 @@ def run_deck(work, name, text):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
         raise RuntimeError(f"ngspice failed in {deck}")
-    return parse_midpoint(text)
+    return text
+
+
+def midpoint(work, name, header, netlist, voc, code):
+    load_log = run_deck(work, f"{name}_load", load_deck_text(header, netlist, voc, code))
+    start = settled_teg(load_log, voc)
+    return parse_midpoint(run_deck(work, name, deck_text(header, netlist, voc, code, start)))
 
 
 def main():
@@ -117,11 +155,11 @@ def main():
     (work / ".spiceinit").write_text(spiceinit())
 
     trim_header = corner_header(header, TRIM_TEMP, TRIM_VDD)
-    untrimmed = run_deck(work, "untrimmed", deck_text(trim_header, netlist, VOC_LEVELS[0], NOMINAL_CODE))
+    untrimmed = midpoint(work, "untrimmed", trim_header, netlist, VOC_LEVELS[0], NOMINAL_CODE)
     code = trim_code(untrimmed)
 
     own_header = corner_header(header, temp, vdd)
-    trimmed = [run_deck(work, f"trimmed_{voc:g}", deck_text(own_header, netlist, voc, code))
+    trimmed = [midpoint(work, f"trimmed_{voc:g}", own_header, netlist, voc, code)
                for voc in VOC_LEVELS]
 
     print(f"untrimmed_error_pct = {abs(untrimmed):.4f}")
