@@ -30,33 +30,34 @@ xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
 * A diode that has conducted is held off until the other terminal swings high. Without this,
 * a diode that turns off with current left (offset, or rect pulled down by the power switch)
 * turns on again within microseconds and chatters to the end of the half-cycle.
-xda cmpa gatea da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while the diode gate is off
+xda cmpa nota da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
 xdb da spenta vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
-xdc cmpb gateb dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while the diode gate is off
+xdc cmpb notb dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
 xdd dc spentb vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
 
-* spent latches, set by the diode's own gate command, cleared by the other terminal
-* The set side pulls down through a 50 nA unit, so spent rises a fraction of a microsecond
-* after the turn-on, well after the diode gate has opened the clamp's series switch. A fast
-* set clamped the comparator in the middle of a slow turn-on and left the half-cycle to the
-* body diode.
+* spent latches, set once the diode gate is low, cleared by the other terminal
+* Set from the gate itself, spent rises microseconds after nota has settled low and opened the
+* clamp's series switch. A set taken from the driver input clamped the comparator in the middle
+* of a slow turn-on and left the half-cycle to the body diode.
+xca1 cona gatea rect rect sg13_hv_pmos w=0.5u l=1u $ gate sense, minimum hv
+xca2 cona gatea vss vss sg13_hv_nmos w=0.5u l=1u $ gate sense, minimum hv
+xcb1 conb gateb rect rect sg13_hv_pmos w=0.5u l=1u $ gate sense, minimum hv
+xcb2 conb gateb vss vss sg13_hv_nmos w=0.5u l=1u $ gate sense, minimum hv
 xla1 la1 pegb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla2 spenta armeda la1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla3 spenta pegb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla4 spenta armeda vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
-xla5 la5 ona rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xla5 la5 cona rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla6 armeda spenta la5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
-xla7 armeda sink la7 vss sg13_hv_nmos w=4u l=40u $ 50 na unit, slow set
-xla9 la7 ona vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xla7 armeda cona vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla8 armeda spenta vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb1 lb1 pega rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb2 spentb armedb lb1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb3 spentb pega vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb4 spentb armedb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
-xlb5 lb5 onb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xlb5 lb5 conb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb6 armedb spentb lb5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
-xlb7 armedb sink lb7 vss sg13_hv_nmos w=4u l=40u $ 50 na unit, slow set
-xlb9 lb7 onb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xlb7 armedb conb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb8 armedb spentb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 
 * common-gate comparators
@@ -75,10 +76,14 @@ xta1 nota cmpa ta1 vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
 xta2 ta1 cmpa vss vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
 xta4 nota cmpa ta4 rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
 xta5 ta4 cmpa rect rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
+* The diode gate falls through a 100 nA sink and rises through a plain pmos. Once the diode
+* conducts the drop collapses and weakens the comparator, so a fast turn-on reached the diode
+* before cmpa had committed and gave a runt pulse on the gate.
 xia2p ona nota rect rect sg13_hv_pmos w=1u l=0.4u $ small
 xia2n ona nota vss vss sg13_hv_nmos w=0.5u l=0.45u $ small
 xia3p gatea ona rect rect sg13_hv_pmos w=4u l=0.4u $ drives the diode gate
-xia3n gatea ona vss vss sg13_hv_nmos w=2u l=0.45u $ drives the diode gate
+xia3n gatea ona ia3 vss sg13_hv_nmos w=2u l=0.45u $ switch of the slow pull-down
+xia3s ia3 sink vss vss sg13_hv_nmos w=8u l=40u $ two units, the diode turns on over about 2 us
 xtb1 notb cmpb tb1 vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
 xtb2 tb1 cmpb vss vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
 xtb4 notb cmpb tb4 rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
@@ -86,7 +91,8 @@ xtb5 tb4 cmpb rect rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
 xib2p onb notb rect rect sg13_hv_pmos w=1u l=0.4u $ small
 xib2n onb notb vss vss sg13_hv_nmos w=0.5u l=0.45u $ small
 xib3p gateb onb rect rect sg13_hv_pmos w=4u l=0.4u $ drives the diode gate
-xib3n gateb onb vss vss sg13_hv_nmos w=2u l=0.45u $ drives the diode gate
+xib3n gateb onb ib3 vss sg13_hv_nmos w=2u l=0.45u $ switch of the slow pull-down
+xib3s ib3 sink vss vss sg13_hv_nmos w=8u l=40u $ two units, the diode turns on over about 2 us
 
 * peak flag on vdd
 xs4 pm nbias vss vss sg13_lv_nmos w=1u l=4u $ unit sink, 50 na
@@ -120,5 +126,7 @@ xw18 armeda vss cparasitic c=3f
 xw19 spentb vss cparasitic c=3f
 xw20 armedb vss cparasitic c=3f
 xw21 da vss cparasitic c=1f
+xw23 cona vss cparasitic c=2f
+xw24 conb vss cparasitic c=2f
 xw22 dc vss cparasitic c=1f
 .ends
