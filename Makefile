@@ -25,6 +25,7 @@ test: rtl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
+		python3 tools/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	done
 
 clean:
