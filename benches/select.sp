@@ -59,7 +59,8 @@ while k < 6
   meas tran sampled find difference at=109.9u
 
   let teg_higher = $tegs[$kk] gt $pegs[$kk]
-  let right = (teg_higher & (lowest gt half)) | (not(teg_higher) & (highest lt half) & (sampled lt 1))
+  let finished = time[length(time) - 1] ge 111.9u
+  let right = finished & ((teg_higher & (lowest gt half)) | (not(teg_higher) & (highest lt half) & (sampled lt 1)))
   let gap = abs(sampled)*1e3
   echo "case $kk teg $tegs[$kk] peg $pegs[$kk] gap_mv $&gap cmp_min $&lowest cmp_max $&highest right $&right"
   set gap = "$&gap"
