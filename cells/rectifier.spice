@@ -71,7 +71,9 @@ xsb cmpb ref pegb pegb sg13_hv_pmos w=20.6u l=4u ng=10 $ 3% wide, turns off near
 * gate drivers on rect
 * The first stage is a plain stacked inverter. The comparator's switched hysteresis unit and the
 * spent clamp already make cmpa decisive, and a Schmitt stage on these femtofarad nodes stopped
-* the transient solver at the flip of a slow turn-on near the crest.
+* the transient solver at the flip of a slow turn-on near the crest. Its output carries 20 fF,
+* because with 3 fF the clamp loop through nota flipped faster than the solver could follow
+* at a turn-off with rect at 1.3 V.
 xta1 nota cmpa ta1 vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
 xta2 ta1 cmpa vss vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
 xta4 nota cmpa ta4 rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
@@ -116,10 +118,12 @@ xw7 peak vss cparasitic c=5f
 xw9 ta1 vss cparasitic c=1f
 xw10 ta4 vss cparasitic c=1f
 xw11 nota vss cparasitic c=3f
+xcna nota vss cap_cmim w=3.65u l=3.65u $ 20 ff, slows the clamp and hysteresis loop
 xw12 ona vss cparasitic c=3f
 xw13 tb1 vss cparasitic c=1f
 xw14 tb4 vss cparasitic c=1f
 xw15 notb vss cparasitic c=3f
+xcnb notb vss cap_cmim w=3.65u l=3.65u $ 20 ff, slows the clamp and hysteresis loop
 xw16 onb vss cparasitic c=3f
 xw17 spenta vss cparasitic c=3f
 xw18 armeda vss cparasitic c=3f

@@ -165,6 +165,20 @@ into the ``peg_system`` deck with the sequencer idle). The stage is now a plain 
 comparator's switched hysteresis unit gives the regeneration on ``cmpa``, which carries tens of
 femtofarads, and the run goes through.
 
+Spent latch and the turn-on
+---------------------------
+
+The first spent latch was set from the driver's input and reset the comparator through a clamp
+switched by the first stage's output. While tracking the PEG at 1.5 V, a slow turn-on left that
+output at mid-rail for a fraction of a microsecond, the latch was already set, and the clamp turned
+the comparator off again, so diode A never conducted and its half-cycles went through the body
+diode (``peg_system`` at 81.3%). At the fast corner a fast turn-on collapsed the forward drop before
+the comparator had committed, and the gate carried a 10 ns runt pulse at every turn-on. The diode
+gate now falls through a 100 nA sink, so the diode turns on over about 2 us after the comparator has
+committed, and the latch is set from the gate itself. A turn-off from reverse current with ``rect``
+at 1.3 V then stopped the solver inside the clamp loop, whose fast node was the 3 fF first-stage
+output. That node now carries 20 fF of cap_cmim.
+
 PEG generator offset
 --------------------
 
