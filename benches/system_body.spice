@@ -20,6 +20,7 @@ vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 
 .option method=gear reltol=1e-3 chgtol=1e-17
 .save v(teg) v(sto) i(v.xstore.vcontrol) v(xdut.sel) v(xdut.sw_teg) v(xdut.sw_peg)
+.save v(xdut.en) v(xdut.xanalog.set) v(xdut.xanalog.reset)
 .control
 tran 10n 10m 0 1u uic
 
@@ -44,8 +45,39 @@ let teg_third_closure = -1
 meas tran teg_third_closure when v(xdut.sw_teg)=0.6 rise=3 from=7.5m to=9.5m
 let source_ok = (sel_end gt 0.6) & (peg_on lt 0.6) & (teg_third_closure gt 0)
 
+* enable latch edges in the window
+let points = length(time)
+let later = time[1,points-1]
+let window = (later ge 7.5m) & (later le 9.5m)
+* The closing switch cuts the set pulse short near 0.65 V, so set and reset are taken at 0.4 V.
+let en_high = v(xdut.en) gt 0.6
+let set_high = v(xdut.xanalog.set) gt 0.4
+let reset_high = v(xdut.xanalog.reset) gt 0.4
+let latch_en_rises = nint(mean(window & (en_high[1,points-1] gt en_high[0,points-2]))*(points-1))
+let latch_set_rises = nint(mean(window & (set_high[1,points-1] gt set_high[0,points-2]))*(points-1))
+let latch_reset_rises = nint(mean(window & (reset_high[1,points-1] gt reset_high[0,points-2]))*(points-1))
+
+* en edges with no set or reset edge in the 5 us before
+* Each pass takes the earliest edge left. Every other point is pushed 1 s later, instead of
+* taking time + 1 - pending, whose rounding missed the sample and never cleared the edge.
+let cause = (set_high[1,points-1] ne set_high[0,points-2]) | (reset_high[1,points-1] ne reset_high[0,points-2])
+let pending = window & (en_high[1,points-1] ne en_high[0,points-2])
+* empty, not zero, when a node is missing
+let latch_flips_uncaused = 0*vecmax(pending | cause)
+while vecmax(pending) gt 0
+  let edge_time = vecmin(later + (1 - pending))
+  if vecmax(cause & (later ge edge_time - 5u) & (later le edge_time)) lt 1
+    let latch_flips_uncaused = latch_flips_uncaused + 1
+  end
+  let pending = pending & (later gt edge_time)
+end
+
 echo "teg_window_power_pct = $&teg_window_power_pct"
 echo "midpoint_error_pct = $&midpoint_error_pct"
 echo "control_power_uw = $&control_power_uw"
 echo "source_ok = $&source_ok"
+echo "latch_en_rises = $&latch_en_rises"
+echo "latch_set_rises = $&latch_set_rises"
+echo "latch_reset_rises = $&latch_reset_rises"
+echo "latch_flips_uncaused = $&latch_flips_uncaused"
 .endc
