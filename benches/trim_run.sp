@@ -35,6 +35,9 @@ vreal clk_real 0 pulse(0 {vdd} 179.5u 50n 50n 49.95u 100u)
 .option method=gear reltol=1e-3 chgtol=1e-17
 .save v(teg) v(xdut.sw_teg) i(vload)
 .control
+* The run ends at the first closure after the bound, which closes the last measured cycle or a
+* later one. Cycles slower than the bound allows leave the measure empty, so the run fails.
+stop when time > @STOP_AFTER@ when v(xdut.sw_teg) > 0.9
 tran 10n 1.45m 0 1u uic
 
 * drift of the stated start up to the sample
@@ -43,11 +46,11 @@ meas tran teg_sampled find v(teg) at=429u
 let teg_drift_mv = 1000*(teg_sampled - teg_reset)
 echo "teg_drift_mv = $&teg_drift_mv"
 
-* mean over four whole switching cycles
+* mean over whole switching cycles
 * Tracking starts at 0.48 ms and is periodic from its second closure, so the mean starts at
-* the first closure after 0.6 ms. The stop time leaves room for cycles of up to 170 us.
+* the first closure after 0.6 ms.
 meas tran cycle_start when v(xdut.sw_teg)=0.6 rise=1 td=0.6m
-meas tran cycle_end when v(xdut.sw_teg)=0.6 rise=5 td=0.6m
+meas tran cycle_end when v(xdut.sw_teg)=0.6 rise=@LAST_CLOSURE@ td=0.6m
 meas tran teg_mean avg v(teg) from=$&cycle_start to=$&cycle_end
 let midpoint_error_pct = 100*(teg_mean/(@VOC@/2) - 1)
 echo "midpoint_error_pct = $&midpoint_error_pct"

@@ -130,7 +130,13 @@ xw18 armeda vss cparasitic c=3f
 xw19 spentb vss cparasitic c=3f
 xw20 armedb vss cparasitic c=3f
 xw21 da vss cparasitic c=1f
+xw22 dc vss cparasitic c=1f
 xw23 cona vss cparasitic c=2f
 xw24 conb vss cparasitic c=2f
-xw22 dc vss cparasitic c=1f
+xw25 ha vss cparasitic c=1f
+xw26 hb vss cparasitic c=1f
+xw27 la1 vss cparasitic c=1f
+xw28 la5 vss cparasitic c=1f
+xw29 lb1 vss cparasitic c=1f
+xw30 lb5 vss cparasitic c=1f
 .ends

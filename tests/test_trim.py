@@ -101,6 +101,24 @@ class CornerHeader(unittest.TestCase):
             trim.corner_header("* tt\n.temp 27\n", 27.0, 1.2)
 
 
+class StopAfter(unittest.TestCase):
+    def test_known_bounds(self):
+        self.assertAlmostEqual(trim.stop_after(3), 1.0e-3, places=12)
+        self.assertAlmostEqual(trim.stop_after(4), 1.17e-3, places=12)
+
+    def test_single_cycle_waits_for_the_second_closure(self):
+        self.assertAlmostEqual(trim.stop_after(1), trim.SECOND_CLOSURE_BY, places=12)
+
+    def test_more_cycles_stop_later(self):
+        self.assertGreater(trim.stop_after(4), trim.stop_after(3))
+
+    def test_no_cycles_fail(self):
+        with self.assertRaises(ValueError):
+            trim.stop_after(0)
+        with self.assertRaises(ValueError):
+            trim.stop_after(-3)
+
+
 class DeckText(unittest.TestCase):
     def test_markers_filled(self):
         text = trim.deck_text(".temp 27\n", "/tmp/cells.spice", 3.3, 9, 3.2781234)
@@ -115,6 +133,15 @@ class DeckText(unittest.TestCase):
         self.assertIn(f"{trim.ROOT}/build/rtl/sequencer.vvp", text)
         self.assertNotIn("$ROOT", text)
 
+    def test_run_stops_after_the_measured_cycles(self):
+        text = trim.deck_text(".temp 27\n", "/tmp/cells.spice", 3.0, 8, 2.98)
+        stop = "stop when time > 1000u when v(xdut.sw_teg) > 0.9\n"
+        self.assertEqual(text.count(stop), 1)
+        self.assertLess(text.index(stop), text.index("tran 10n 1.45m 0 1u uic"))
+        self.assertIn("v(xdut.sw_teg)=0.6 rise=1 td=0.6m", text)
+        self.assertIn("v(xdut.sw_teg)=0.6 rise=4 td=0.6m", text)
+        self.assertNotIn("rise=5", text)
+
     def test_load_run_replaces_the_control_block(self):
         text = trim.load_deck_text(".temp 27\n", "/tmp/cells.spice", 3.0, 8)
         self.assertIn(".ic v(teg)=3.000000 ", text)
@@ -123,6 +150,7 @@ class DeckText(unittest.TestCase):
         self.assertIn("tran 10n 60u 0 1u uic", text)
         self.assertIn("teg_load_ua", text)
         self.assertNotIn("midpoint_error_pct", text)
+        self.assertNotIn("stop when", text)
         self.assertIn("vload teg tegpin 0", text)
 
 

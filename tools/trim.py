@@ -15,6 +15,13 @@ TRIM_VDD = 1.2
 VOC_LEVELS = (3.0, 3.3)
 TEG_RESISTANCE = 20e3
 
+# measured cycles
+# Every corner closes for the second time by 0.65 ms, with cycles of 120 to 156 us. The bounds
+# leave some margin, and a run beyond them fails on its last measure.
+MEASURED_CYCLES = 3
+SECOND_CLOSURE_BY = 0.66e-3
+LONGEST_CYCLE = 170e-6
+
 # The stated start needs the TEG's level under the circuit's own load, which this short run
 # finds with the sequencer still in reset.
 LOAD_CONTROL = """.control
@@ -83,6 +90,13 @@ def corner_header(header_text, temp, vdd):
     return "\n".join(lines) + "\n"
 
 
+def stop_after(cycles):
+    """Bound after which the next closure ends the last of the measured cycles."""
+    if cycles < 1:
+        raise ValueError(f"cannot measure {cycles} cycles")
+    return SECOND_CLOSURE_BY + (cycles - 1) * LONGEST_CYCLE
+
+
 def inline_includes(text, depth=0):
     """Project files are written into the deck, because ngspice takes $ROOT only from signoff."""
     if depth > 4:
@@ -102,6 +116,8 @@ def deck_text(header, netlist, voc, code, teg_start):
     bits = {f"@TRIM{bit}@": f"{((code >> bit) & 1) * 1.0:g}*vdd" for bit in range(4)}
     rest = rest.replace("@VOC@", f"{voc:g}")
     rest = rest.replace("@TEG_START@", f"{teg_start:.6f}")
+    rest = rest.replace("@STOP_AFTER@", f"{stop_after(MEASURED_CYCLES) * 1e6:g}u")
+    rest = rest.replace("@LAST_CLOSURE@", str(MEASURED_CYCLES + 1))
     rest = inline_includes(rest)
     for marker, value in bits.items():
         rest = rest.replace(marker, "{" + value + "}")
