@@ -26,6 +26,14 @@ whose outer taps sit at 1.05 and 0.95 of it. Two comparators watch the chosen so
 these thresholds and set or reset the enable latch, which closes the switch above 1.05 VOC/2 and opens
 it below 0.95 VOC/2. The power switch closes only while its source is above the store.
 
+The PEG is rectified by two cross-coupled NMOS switches and two PMOS diodes, each diode driven by
+a common-gate comparator supplied from ``rect``. A diode turns on about 20 mV above ``rect``, over
+about 2 us, and turns off at about 1 mV of reverse drop once its current has ended. A latch for
+each diode then holds its comparator off until the other terminal swings high, so each diode
+conducts exactly once per half-cycle even when the switch pulls ``rect`` down during the tail of a
+conduction phase. The rectifier's static load on ``rect`` is about 0.12 uA at 3.3 V (``rectifier``
+bench, typical corner, same sign-off run as the table below).
+
 Reset opens both switches and starts an interval at once. The first period after reset lasts 256
 cycles, so that a PEG still charging ``rect`` at the first decision is seen again 25.6 ms later.
 
@@ -88,9 +96,9 @@ Below that the source parks at the store voltage plus the switch drop.
 Performance
 -----------
 
-The figures come from one sign-off run (``signoff run signoff/gabtep.toml``, 2026-12-23) on the
-transistor netlists with estimated wire loads. A blank figure means the runs at that corner stopped
-with "timestep too small" and the row is open.
+The figures come from one sign-off run (``signoff run signoff/gabtep.toml`` of 2026-12-23, made by
+``.ci/run`` on a clean clone of commit c119671) on the transistor netlists with estimated wire
+loads. Mismatch figures give the worst sample. A blank cell is a corner that the row does not name.
 
 .. list-table::
    :header-rows: 1
@@ -103,51 +111,51 @@ with "timestep too small" and the row is open.
      - Source
    * - TEG window power, PEG at 2.6 V
      - >= 95 %
-     - 
-     - 
-     - 
+     - 99.82 %
+     - 99.77 %
+     - 99.87 %
+     - schematic
+   * - source choice, PEG at 2.6 V
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+   * - control power from the store
+     - < 6 uW
+     - 0.99 uW
+     -
+     -
      - schematic
    * - TEG window power, PEG absent
      - >= 95 %
-     - 99.86 %
-     - 99.81 %
-     - 
+     - 99.82 %
+     - 99.78 %
+     - 99.88 %
      - schematic
-   * - source choice, PEG absent
-     - 1
-     - 1
-     - 1
-     - 
-     - schematic
-   * - control power from the store, PEG absent
-     - < 6 uW
-     - 0.91 uW
-     - 0.70 uW
-     - 
-     - schematic
-   * - untrimmed midpoint error, TEG 3.0 V
-     - reported
-     - -1.63 %
-     - 
-     - 
-     - schematic
-   * - trimmed midpoint error, TEG 3.0 V
-     - <= 3 %
-     - -0.24 %
-     - 
-     - 
+   * - PEG harvest while tracked, of C VOC^2 f
+     - >= 85 %
+     - 92.54 %
+     -
+     -
      - schematic
    * - rectifier into 1.5 V, of C VOC^2 f
      - >= 85 %
-     - 99.36 %
-     - 99.69 %
-     - 98.62 %
+     - 99.22 %
+     - 99.4 %
+     - 98.95 %
      - schematic
    * - rectified node after ten cycles, of VOC
      - >= 90 %
-     - 99.11 %
-     - 98.94 %
-     - 
+     - 95.73 %
+     - 97.08 %
+     - 94.13 %
+     - schematic
+   * - diode turn-ons in any half-cycle
+     - 1
+     - 1
+     - 1
+     - 1
      - schematic
    * - source selection, 100 mV apart
      - 100 %
@@ -155,34 +163,66 @@ with "timestep too small" and the row is open.
      - 100 %
      - 100 %
      - schematic
+   * - source selection, 30 mismatch samples
+     - 100 %
+     - 100 %
+     - 100 %
+     - 29 ran, 100 %; sample 30 stopped
+     - schematic
    * - hold droop over 204.8 ms
      - < 1 %
-     - 
-     - 
+     -
+     -
      - 0.011 %
+     - schematic
+   * - untrimmed midpoint error
+     - reported
+     - 1.99 %
+     - 1.92 %
+     - 1.99 %
+     - schematic
+   * - trimmed midpoint error, 3.0 and 3.3 V
+     - <= 3 %
+     - 0.36 %
+     - 0.6 %
+     - 0.62 %
+     - schematic
+   * - trimmed midpoint error, 10 mismatch samples
+     - <= 3 %
+     - 0.99 %
+     -
+     -
      - schematic
    * - first closure after reset, TEG 2.4 V
      - <= 8 ms
-     - 
+     -
      - 6.35 ms
-     - 
+     -
      - schematic
    * - threshold buffer phase margin
      - >= 60 deg
-     - 79.8 deg
-     - 83.2 deg
-     - 72.1 deg
+     - 79.82 deg
+     - 83.19 deg
+     - 72.05 deg
      - schematic
    * - bias settling after the store ramp
      - <= 500 us
-     - 91.7 us
-     - 94.0 us
-     - 70.7 us
+     - 94.15 us
+     - 97.19 us
+     - 73.1 us
      - schematic
+
+The PEG harvest is measured over one whole PEG cycle of tracking in the first period after reset,
+with ``rect`` stated near its peak at the start. The trimmed midpoint is the mean of the source over
+three whole switching cycles from the second closure after the interval. At the fast corner and
+3.0 V that closure still comes early, and the mean reads about 0.13% high.
 
 Known limits of this release
 ----------------------------
 
 The figures above come from transistor netlists with estimated wire loads. No block is drawn yet, so no
-figure is extracted. Rows that are not met or not built are listed in the project's pending file,
-which the test command prints.
+figure is extracted, and the model is not built. Rows that are not met or not built are listed in the
+project's pending file, which the test command prints. The enable latch can change state in a
+whole-circuit run with neither input asserted, after a rejected time step whose trial tripped a
+comparator. The benches print these flips (``latch_flips_uncaused``), and the window power is not
+moved by them.

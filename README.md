@@ -38,31 +38,35 @@ through d_cosim and Icarus Verilog. The datasheet is `doc/datasheet.rst`, the de
 
 ## Results
 
-All figures come from one `signoff run signoff/gabtep.toml` of 2026-12-23 on the committed netlists
-(schematic, with estimated wire loads). Where a row gives no figure, its runs stopped with
-"timestep too small" and the row is open in `signoff/pending`.
+All figures come from one `signoff run signoff/gabtep.toml` of 2026-12-23, made by `.ci/run` on a
+clean clone of commit c119671, on the committed netlists, schematic with estimated wire loads. No
+block is drawn yet, so no figure is extracted, and no figure comes from the model, which is not
+built. Each whole-circuit figure is a run from reset with the sequencer in Icarus through d_cosim.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| TEG window power, PEG at 2.6 V | >= 95 % | not measured | not measured | not measured | schematic |
-| TEG window power, PEG absent | >= 95 % | 99.86 % | 99.81 % | not measured | schematic |
-| source choice, PEG absent | 1 | 1 | 1 | not measured | schematic |
-| control power from the store, PEG absent | < 6 uW | 0.91 uW | 0.70 uW | | schematic |
-| untrimmed midpoint error, TEG 3.0 V | reported | -1.63 % | not measured | not measured | schematic |
-| trimmed midpoint error, TEG 3.0 V | <= 3 % | -0.24 % | not measured | not measured | schematic |
-| rectifier into 1.5 V, of C VOC^2 f | >= 85 % | 99.36 % | 99.69 % | 98.62 % | schematic |
-| rectified node after ten cycles, of VOC | >= 90 % | 99.11 % | 98.94 % | not measured | schematic |
+| TEG window power, PEG at 2.6 V | >= 95 % | 99.82 % | 99.77 % | 99.87 % | schematic |
+| source choice, PEG at 2.6 V | 1 | 1 | 1 | 1 | schematic |
+| control power from the store | < 6 uW | 0.99 uW | | | schematic |
+| TEG window power, PEG absent | >= 95 % | 99.82 % | 99.78 % | 99.88 % | schematic |
+| PEG harvest while tracked, of C VOC^2 f | >= 85 % | 92.54 % | | | schematic |
+| rectifier into 1.5 V, of C VOC^2 f | >= 85 % | 99.22 % | 99.4 % | 98.95 % | schematic |
+| rectified node after ten cycles, of VOC | >= 90 % | 95.73 % | 97.08 % | 94.13 % | schematic |
+| diode turn-ons in any half-cycle | 1 | 1 | 1 | 1 | schematic |
 | source selection, 100 mV apart | 100 % | 100 % | 100 % | 100 % | schematic |
+| source selection, 30 mismatch samples | 100 % | 100 % | 100 % | 29 ran, 100 %; sample 30 stopped | schematic |
 | hold droop over 204.8 ms | < 1 % | | | 0.011 % | schematic |
+| untrimmed midpoint error | reported | 1.99 % | 1.92 % | 1.99 % | schematic |
+| trimmed midpoint error, 3.0 and 3.3 V | <= 3 % | 0.36 % | 0.6 % | 0.62 % | schematic |
+| trimmed midpoint error, 10 mismatch samples | <= 3 % | 0.99 % | | | schematic |
 | first closure after reset, TEG 2.4 V | <= 8 ms | | 6.35 ms | | schematic |
-| threshold buffer phase margin | >= 60 deg | 79.8 deg | 83.2 deg | 72.1 deg | schematic |
-| bias settling after the store ramp | <= 500 us | 91.7 us | 94.0 us | 70.7 us | schematic |
+| threshold buffer phase margin | >= 60 deg | 79.82 deg | 83.19 deg | 72.05 deg | schematic |
+| bias settling after the store ramp | <= 500 us | 94.15 us | 97.19 us | 73.1 us | schematic |
 
-The first-closure and window figures with the PEG absent are whole-circuit runs from reset with the
-sequencer in Icarus through d_cosim. No figure comes from an extracted layout or from the model yet.
-
-Rows that are not met, and parts not yet built, are listed in `signoff/pending`, which the test
-command prints.
+Mismatch figures give the worst sample. Fast mismatch sample 30 of the select bench stops with
+"timestep too small" at the strobe edge inside the PEG divider, so that row is open. The run took
+24 minutes on 8 cores. Rows that are not met, and parts not yet built, are listed in
+`signoff/pending`, which the test command prints.
 
 ## Tools
 
