@@ -47,8 +47,9 @@ let teg_drift_mv = 1000*(teg_sampled - teg_reset)
 echo "teg_drift_mv = $&teg_drift_mv"
 
 * mean over whole switching cycles
-* Tracking starts at 0.48 ms and is periodic from its second closure, so the mean starts at
-* the first closure after 0.6 ms.
+* Tracking starts at 0.48 ms, so the mean starts at the first closure after 0.6 ms, its second.
+* At the fast corner and 3.0 V the cycle after that closure is still 7% short, and the mean
+* reads about 0.13% high.
 meas tran cycle_start when v(xdut.sw_teg)=0.6 rise=1 td=0.6m
 meas tran cycle_end when v(xdut.sw_teg)=0.6 rise=@LAST_CLOSURE@ td=0.6m
 meas tran teg_mean avg v(teg) from=$&cycle_start to=$&cycle_end
