@@ -116,8 +116,9 @@ schematic and typical unless a corner is named.
        reverse drop. A spent latch for each diode clamps its comparator from its turn-off until
        the other terminal swings high, so a diode conducts once per half-cycle whatever its
        offset. The Schmitt stage that stalled the solver at a slow turn-on is a plain inverter.
-     - the project's rows ``rectifier_turn_ons``, ``rectifier_turn_ons_missed`` and
-       ``rect_start_turn_ons`` at every corner, and ``peg_turn_ons`` in the whole circuit
+     - the project's rows ``rectifier_turn_ons``, ``rectifier_turn_ons_missed``,
+       ``rect_start_turn_ons`` and ``rect_start_turn_ons_missed`` at every corner, and
+       ``peg_turn_ons`` and ``peg_turn_ons_missed`` in the whole circuit
    * - 2
      - ``make system`` stopped at 5.57 ms on a clean clone, and the results table did not say so.
      - high
