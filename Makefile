@@ -1,10 +1,11 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+JOBS ?= 8
 
-.PHONY: all rtl system peg_phase test clean
+.PHONY: all rtl layout layout_png system peg_phase midpoint_sweep crossings test clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sequencer.vvp
 
@@ -12,13 +13,40 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/sample_hold.gds build/layout/enable_comparator.gds
+
+layout: $(LAYOUTS)
+
+# magic exits 0 even when its script stops on an error, so the rule checks for the GDS
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+
+PYTHON_EXE ?= python3
+LAYOUT_PNGS := doc/img/sample_hold.png doc/img/enable_comparator.png
+
+layout_png: $(LAYOUT_PNGS)
+
+doc/img/%.png: build/layout/%.gds tools/layout_png.py
+	mkdir -p doc/img
+	$(PYTHON_EXE) tools/layout_png.py $< $@
+
 system: rtl
 	signoff sim signoff/gabtep.toml system --corner $(CORNER)
 
-peg_phase: rtl
-	signoff sim sweeps/peg_phase.toml peg_phase --corner tt --samples 0
+peg_phase: rtl layout
+	signoff sim sweeps/peg_phase.toml peg_phase --corner tt --samples 0 -D jobs=$(JOBS)
 
-test: rtl
+midpoint_sweep: rtl layout
+	python3 tools/midpoint.py --jobs $(JOBS)
+
+crossings: rtl
+	python3 tools/crossings.py
+
+test: rtl layout
 	python3 -m unittest discover -s tests -v
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

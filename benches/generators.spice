@@ -11,6 +11,10 @@ isource b a sin(0 {6.2832*80*0.2u*voc} 80 0 0 {phase})
 csource a b 0.2u ic={-voc*cos(phase*3.14159265/180)}
 rleak_a a 0 1g
 rleak_b b 0 1g
+
+* lead and pad capacitance, as in the rectifier bench
+clead_a a 0 10p
+clead_b b 0 10p
 .ends
 
 * The series resistance keeps ammeters off the 47 uF node, where the branch current takes the

@@ -20,7 +20,7 @@ vstopin sto stopin 0
 vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
 vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 
-.option method=gear reltol=1e-3 chgtol=1e-17
+.option method=gear reltol=1e-4 chgtol=1e-17
 .save v(rect) v(sto) v(teg) i(vstopin) v(xdut.sel) v(xdut.sw_peg) v(xdut.sw_teg)
 + v(xdut.xanalog.xrect.gatea) v(xdut.xanalog.xrect.gateb) v(xdut.en)
 .control

@@ -4,7 +4,8 @@ xdut teg pega pegb rect stopin vddpin 0 clk rst_n 0 0 0 vddpin
 + gabtep
 
 * generators and store
-xteg teg teg_source voc=3.0
+xteg teg teg_source voc={teg_voc}
+vvoc voc 0 {teg_voc}
 xpeg pega pegb peg_source voc={peg_voc}
 crect rect 0 0.2u
 xstore sto vddpin store_supply
@@ -12,14 +13,13 @@ vstopin sto stopin 0
 
 * The operating point of the whole circuit does not converge, so the run starts from a stated
 * state with uic: TEG settled at open circuit, store at the corner's supply, everything else empty.
-.ic v(teg)=3.0 v(xstore.charge)={vdd} v(sto)={vdd} v(rect)=0
+.ic v(teg)={teg_voc} v(xstore.charge)={vdd} v(sto)={vdd} v(rect)=0
 
 * clock and reset
 vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
 vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 
-.option method=gear reltol=1e-3 chgtol=1e-17
-.save v(teg) v(sto) i(v.xstore.vcontrol) v(xdut.sel) v(xdut.sw_teg) v(xdut.sw_peg)
+.save v(voc) v(teg) v(sto) i(v.xstore.vcontrol) v(xdut.sel) v(xdut.sw_teg) v(xdut.sw_peg)
 .save v(xdut.en) v(xdut.xanalog.set) v(xdut.xanalog.reset)
 .control
 tran 10n 10m 0 1u uic
@@ -27,15 +27,16 @@ tran 10n 10m 0 1u uic
 * tracking window
 * Power is taken in the TEG's resistance, not at its pin, so that the 47 nF inside the
 * generator, whose energy swings by up to 5% of a 2 ms window, does not enter the figure.
-let pteg = v(teg)*(3.0 - v(teg))/20k
+let voc = v(voc)[0]
+let pteg = v(teg)*(voc - v(teg))/20k
 meas tran teg_power avg pteg from=7.5m to=9.5m
 meas tran teg_mean avg v(teg) from=7.5m to=9.5m
 meas tran teg_low min v(teg) from=7.5m to=9.5m
 meas tran teg_high max v(teg) from=7.5m to=9.5m
 let pvdd = v(sto)*i(v.xstore.vcontrol)
 meas tran control_power avg pvdd from=7.5m to=9.5m
-let teg_window_power_pct = 100*teg_power/(3.0*3.0/80k)
-let midpoint_error_pct = 100*(teg_mean/1.5 - 1)
+let teg_window_power_pct = 100*teg_power/(voc*voc/80k)
+let midpoint_error_pct = 100*(teg_mean/(voc/2) - 1)
 let control_power_uw = control_power*1e6
 
 * source choice

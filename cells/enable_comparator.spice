@@ -8,8 +8,8 @@ xt4 tail pbias vdd vdd sg13_lv_pmos w=1u l=4u $ bias unit
 * input pair and mirror load
 xm1 d1 inp tail tail sg13_lv_pmos w=10u l=1u ng=2 $ weak inversion, 0.7 mV sigma
 xm2 x inn tail tail sg13_lv_pmos w=10u l=1u ng=2 $ weak inversion, 0.7 mV sigma
-xm3 d1 d1 vss vss sg13_lv_nmos w=1u l=10u $ low gm against the pair, matching
-xm4 x d1 vss vss sg13_lv_nmos w=1u l=10u $ low gm against the pair, matching
+xm3 d1 d1 vss vss sg13_lv_nmos w=1u l=10u ng=2 $ low gm against the pair, matching
+xm4 x d1 vss vss sg13_lv_nmos w=1u l=10u ng=2 $ low gm against the pair, matching
 
 * second stage, 100 nA
 xo1 o2 pbias vdd vdd sg13_lv_pmos w=1u l=4u $ bias unit
@@ -19,11 +19,4 @@ xo3 o2 x vss vss sg13_lv_nmos w=0.3u l=3u $ mirror density, small load on x
 * output
 xn1 out o2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ logic
 xn2 out o2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic
-
-* wire loads
-xcw1 x vss cparasitic c=5f
-xcw2 d1 vss cparasitic c=5f
-xcw3 o2 vss cparasitic c=3f
-xcw4 tail vss cparasitic c=5f
-xcw5 out vss cparasitic c=5f
 .ends

@@ -61,23 +61,25 @@ xlb7 armedb conb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb8 armedb spentb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 
 * common-gate comparators
-* The sensing devices are slightly wider than the reference, so a conducting diode turns off
-* at a reverse drop of about a millivolt, once its current has ended. A larger reverse drop
-* discharges rect into the generator after every crest, and the open interval's peak falls short.
+* The sensing devices are slightly narrower than the reference, so a conducting diode turns off
+* at a forward drop of about a millivolt, some 30 uA before its current ends. The spent latch
+* keeps it off, and the rest of the charge stays on the generator. A turn-off on a reverse drop
+* let rect discharge into the generator for hundreds of microseconds after every crest, because
+* the current passes zero at only 0.15 uA/us, and the sampled peak fell by tens of millivolts.
 xref ref ref rect rect sg13_hv_pmos w=20u l=4u ng=10 $ shared reference, 0.7 mv sigma against each sense device
-xsa cmpa ref pega pega sg13_hv_pmos w=20.6u l=4u ng=10 $ 3% wide, turns off near -1 mv
-xsb cmpb ref pegb pegb sg13_hv_pmos w=20.6u l=4u ng=10 $ 3% wide, turns off near -1 mv
+xsa cmpa ref pega pega sg13_hv_pmos w=19.4u l=4u ng=10 $ 3% narrow, turns off near +1 mv
+xsb cmpb ref pegb pegb sg13_hv_pmos w=19.4u l=4u ng=10 $ 3% narrow, turns off near +1 mv
 
 * gate drivers on rect
-* The first stage is a plain stacked inverter. The comparator's switched hysteresis unit and the
+* The first stage is a plain inverter. The comparator's switched hysteresis unit and the
 * spent clamp already make cmpa decisive, and a Schmitt stage on these femtofarad nodes stopped
 * the transient solver at the flip of a slow turn-on near the crest. Its output carries 20 fF,
 * because with 3 fF the clamp loop through nota flipped faster than the solver could follow
 * at a turn-off with rect at 1.3 V.
-xta1 nota cmpa ta1 vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
-xta2 ta1 cmpa vss vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
-xta4 nota cmpa ta4 rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
-xta5 ta4 cmpa rect rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
+* Each side is one long device. A stack of two left a femtofarad node between them, and the
+* solver stopped there while a slow turn-on or turn-off crossed the stage.
+xta1 nota cmpa vss vss sg13_hv_nmos w=0.5u l=2u $ long, low crowbar current
+xta4 nota cmpa rect rect sg13_hv_pmos w=0.5u l=2u $ long, low crowbar current
 * The diode gate falls through a 100 nA sink and rises through a plain pmos. Once the diode
 * conducts the drop collapses and weakens the comparator, so a fast turn-on reached the diode
 * before cmpa had committed and gave a runt pulse on the gate.
@@ -86,10 +88,8 @@ xia2n ona nota vss vss sg13_hv_nmos w=0.5u l=0.45u $ small
 xia3p gatea ona rect rect sg13_hv_pmos w=4u l=0.4u $ drives the diode gate
 xia3n gatea ona ia3 vss sg13_hv_nmos w=2u l=0.45u $ switch of the slow pull-down
 xia3s ia3 sink vss vss sg13_hv_nmos w=8u l=40u $ two units, the diode turns on over about 2 us
-xtb1 notb cmpb tb1 vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
-xtb2 tb1 cmpb vss vss sg13_hv_nmos w=0.5u l=1u $ stacked, low crowbar current
-xtb4 notb cmpb tb4 rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
-xtb5 tb4 cmpb rect rect sg13_hv_pmos w=0.5u l=1u $ stacked, low crowbar current
+xtb1 notb cmpb vss vss sg13_hv_nmos w=0.5u l=2u $ long, low crowbar current
+xtb4 notb cmpb rect rect sg13_hv_pmos w=0.5u l=2u $ long, low crowbar current
 xib2p onb notb rect rect sg13_hv_pmos w=1u l=0.4u $ small
 xib2n onb notb vss vss sg13_hv_nmos w=0.5u l=0.45u $ small
 xib3p gateb onb rect rect sg13_hv_pmos w=4u l=0.4u $ drives the diode gate
@@ -115,13 +115,9 @@ xw4 gatea vss cparasitic c=20f
 xw5 gateb vss cparasitic c=20f
 xw6 idle vss cparasitic c=5f
 xw7 peak vss cparasitic c=5f
-xw9 ta1 vss cparasitic c=1f
-xw10 ta4 vss cparasitic c=1f
 xw11 nota vss cparasitic c=3f
 xcna nota vss cap_cmim w=3.65u l=3.65u $ 20 ff, slows the clamp and hysteresis loop
 xw12 ona vss cparasitic c=3f
-xw13 tb1 vss cparasitic c=1f
-xw14 tb4 vss cparasitic c=1f
 xw15 notb vss cparasitic c=3f
 xcnb notb vss cap_cmim w=3.65u l=3.65u $ 20 ff, slows the clamp and hysteresis loop
 xw16 onb vss cparasitic c=3f

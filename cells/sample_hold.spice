@@ -33,12 +33,4 @@ xd2a gate2n sample2 vss vss sg13_hv_nmos w=2u l=0.45u $ overpowers the pull-up a
 xd2b gate2 sample2n vss vss sg13_hv_nmos w=2u l=0.45u $ overpowers the pull-up at vdd drive
 xp2a gate2n gate2 vhigh vhigh sg13_hv_pmos w=0.3u l=2u $ weak cross-coupled pull-up
 xp2b gate2 gate2n vhigh vhigh sg13_hv_pmos w=0.3u l=2u $ weak cross-coupled pull-up
-
-* wire loads
-xcw1 first vss cparasitic c=5f
-xcw2 hold vss cparasitic c=5f
-xcw3 gate1 vss cparasitic c=3f
-xcw4 gate1n vss cparasitic c=2f
-xcw5 gate2 vss cparasitic c=3f
-xcw6 gate2n vss cparasitic c=2f
 .ends

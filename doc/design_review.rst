@@ -112,13 +112,15 @@ schematic and typical unless a corner is named.
        again at 36 mV, and chattered every 78 us to the end of each conduction phase. Every
        whole-circuit run with a PEG stopped at one of these edges.
      - critical
-     - The sensing devices are 3% wider than the reference, so a diode turns off at about 1 mV of
-       reverse drop. A spent latch for each diode clamps its comparator from its turn-off until
-       the other terminal swings high, so a diode conducts once per half-cycle whatever its
-       offset. The Schmitt stage that stalled the solver at a slow turn-on is a plain inverter.
+     - A spent latch for each diode clamps its comparator from its turn-off until the other
+       terminal swings high, so a diode conducts once per half-cycle whatever its offset. The
+       sensing devices are 3% narrower than the reference, so a diode turns off at about 1 mV of
+       forward drop and ``rect`` never discharges into the generator (finding 8). The Schmitt
+       stage that stalled the solver at a slow turn-on is a plain inverter.
      - the project's rows ``rectifier_turn_ons``, ``rectifier_turn_ons_missed``,
-       ``rect_start_turn_ons`` and ``rect_start_turn_ons_missed`` at every corner, and
-       ``peg_turn_ons`` and ``peg_turn_ons_missed`` in the whole circuit
+       ``rect_start_turn_ons`` and ``rect_start_turn_ons_missed`` at every corner, the first two
+       also over 10 mismatch samples, and ``peg_turn_ons`` and ``peg_turn_ons_missed`` in the
+       whole circuit at every corner
    * - 2
      - ``make system`` stopped at 5.57 ms on a clean clone, and the results table did not say so.
      - high
@@ -130,8 +132,8 @@ schematic and typical unless a corner is named.
      - high
      - The rectifier's first driver stage is no longer regenerative. The runs with the PEG absent
        are run at every corner, and any stop is listed with its time.
-     - ``system``, ``system_alone`` and ``startup`` at their corners; the store and VOC extremes
-       are not run yet and are listed
+     - ``system``, ``system_alone`` and ``startup`` at their corners; ``make midpoint_sweep``
+       runs ``system_alone`` over VOC from 2.4 to 3.3 V and at both ends of the store range
    * - 4
      - ``peg_system`` simulated 115 ms, and a PEG case cost tens of CPU-minutes.
      - medium
@@ -142,9 +144,12 @@ schematic and typical unless a corner is named.
      - The ``peg_phase`` cases had not run, and the one that ran saw ``rect`` sag 76 mV before the
        strobe.
      - medium
-     - Not repaired yet. The PEG bench model's start-up offset (Design failures, PEG generator
-       offset) was one cause of false ``rect`` levels and is removed.
-     - listed as open
+     - The sag came from reverse current after the crest, up to 33 uA for 0.5 ms (finding 8). The
+       PEG bench model's start-up offset (Design failures, PEG generator offset) was another cause
+       of false ``rect`` levels and is removed. ``peg_phase`` prints ``rect``'s load while the
+       rectifier idles (about 1.2 uA at 2.95 V) and while a diode conducts.
+     - ``make peg_phase`` records the whole sweep; the sweep has not been run through with this
+       rectifier, and the row on the worst phase is listed as open
    * - 6
      - ``nbias`` and ``pbias`` carried 10 fF each, and switching edges stalled the solver at
        "trouble with node nbias".
@@ -158,3 +163,28 @@ schematic and typical unless a corner is named.
      - high
      - Every whole-circuit bench runs with chgtol 1e-17 C.
      - ``system`` at the slow corner
+   * - 8
+     - In the first decision of ``peg_phase`` with the PEG 0.1 V higher, diode A carried reverse
+       current for 0.5 ms after the crest, ``rect`` fell 66 mV before the strobe, and the select
+       margin fell to 1.3 mV.
+     - high
+     - The sensing devices are 3% narrower than the reference, so a diode turns off at about
+       1 mV of forward drop, some 30 uA before its current ends.
+     - ``rectifier`` at every corner, ``peg_phase`` and its sweep
+   * - 9
+     - Runs with the rectifier working stopped with "timestep too small" at slow turn-ons near
+       the crest, and in ``peg_system`` at the slow corner diode B's spent latch flipped within one
+       step, so that diode never turned on (73.9%).
+     - high
+     - The rectifier's first driver stage is one long device on each side in place of a stack of
+       two, whose femtofarad inner node stopped the solver at slow crossings. ``system``,
+       ``peg_system`` and ``peg_phase`` run at a relative tolerance of 1e-4, as the block benches
+       do (Design failures, Slow crossings of the first driver stage).
+     - ``peg_system`` at every corner, the project's row ``peg_harvest_every_corner``
+   * - 10
+     - The drawn blocks had estimated wire loads only.
+     - medium
+     - ``sample_hold`` and ``enable_comparator`` are drawn, pass DRC and LVS, and are simulated
+       from their capacitance extraction in every bench of the whole circuit.
+     - ``signoff/sample_hold.toml`` and ``signoff/enable_comparator.toml``, with their layout
+       fault

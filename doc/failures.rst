@@ -152,7 +152,7 @@ The first repair set the turn-off at a reverse drop of 5 mV (sensing devices 15%
 reached only 86.8% of VOC at the fast corner. With the switch open, ``rect`` hangs on the generator's
 capacitance through the conducting diode after the crest. Both capacitances then discharge together
 while the reverse drop grows at half the rate, so the loss grows with the square of the threshold and
-``rect`` ends up to 0.3 V below its peak. The turn-off now sits at about 1 mV of reverse drop, and the
+``rect`` ends up to 0.3 V below its peak. The turn-off then sat at about 1 mV of reverse drop, and the
 spent latch, not the threshold, guards against a second turn-on.
 
 Schmitt stage at a slow turn-on
@@ -199,3 +199,37 @@ stopped with "trouble with node nbias". Each line now carries a 1 pF cap_cmim at
 low, because the default charge tolerance of 1e-14 C exceeds the charge on its 5 fF nodes and the
 truncation-error control could not see them move across a long step. The whole-circuit benches now
 run with chgtol 1e-17 C.
+
+Reverse current after the crest
+-------------------------------
+
+In the first decision of ``peg_phase`` with the PEG 0.1 V higher and ``rect`` stated near its crest,
+diode A stayed on for 0.5 ms past the current zero and carried up to 33 uA of reverse current.
+The generator current passes zero at only 0.15 uA/us, and the 1 mV reverse-drop threshold is 33 uA
+through the 30 Ohm diode. ``rect`` fell 66 mV before the strobe, and the select margin fell from
+12.5 mV to 1.3 mV. The sensing devices are now 3% narrower than the reference, so a diode turns off
+at about 1 mV of forward drop, some 30 uA before its current ends. The spent latch holds it off, and
+the rest of the charge stays on the generator's capacitance (tens of millivolts, far below the body
+diode). Efficiency into 1.5 V rose from 99.22, 99.40 and 98.95% to 99.60, 99.76 and 99.38% (typical,
+slow, fast; ``signoff sim`` of the ``rectifier`` bench).
+
+Slow crossings of the first driver stage
+----------------------------------------
+
+With ``rect`` 20 to 70 mV below the crest, the forward drop grows at a fraction of a millivolt per
+microsecond and the comparator output crosses the first driver stage over tens of microseconds.
+The solver then stopped with "timestep too small": in ``peg_phase`` at 2.84 ms, in a deck of the
+rectifier alone at 3 of 52 crest levels at the typical corner (relative tolerance 1e-3 with the
+transient tolerance of 1 that the xspice bridges force), and in ``system`` at the slow corner at
+0.11 ms, at a slow turn-off, even at 1e-4. More capacitance on the comparator output, or an ideal
+bias line, only moved the stops to other levels. The first stage was a stacked inverter, whose
+inner nodes carried a femtofarad each. Each side is now one device of twice the length, the same
+crowbar current without the inner node, and the rectifier deck ran at all 52 levels at 1e-3 and
+the ``system`` case past 1 ms.
+
+In ``peg_system`` at the slow corner and 1e-3, the spent latch of diode B flipped within one step
+at its comparator's rise, without its gate having moved, so that diode never turned on and its
+half-cycles went through the body diode (73.9%). At 1e-4 the same run gave one turn-on per
+half-cycle and 99.07%. The whole-circuit benches in which the rectifier works (``system``,
+``peg_system``, ``peg_phase``) run at 1e-4, as the block benches do, and those without a PEG
+stay at 1e-3.

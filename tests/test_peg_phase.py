@@ -16,12 +16,16 @@ peg8_mv = 373.9
 decision_ms = 32.29
 peak_lead_us = 250
 rect_sag_mv = 0.4
+rect_load_idle_ua = 0.66
+rect_load_conducting_ua = 0.9
+conducting_us = 40
 """
 
 
 def figures(margin, correct=1):
     return {"sel": 0.0, "correct": correct, "margin_mv": margin, "teg8_mv": 362.0, "peg8_mv": 374.0,
-            "decision_ms": 32.0, "peak_lead_us": 250.0, "rect_sag_mv": 0.5}
+            "decision_ms": 32.0, "peak_lead_us": 250.0, "rect_sag_mv": 0.5,
+            "rect_load_idle_ua": 0.6, "rect_load_conducting_ua": 0.8, "conducting_us": 40.0}
 
 
 class Cases(unittest.TestCase):
@@ -94,6 +98,13 @@ class Summary(unittest.TestCase):
         self.assertEqual(result["correct_pct"], 50.0)
         self.assertEqual(result["margin_mv"], -3.0)
         self.assertEqual(result["worst_phase_deg"], 120)
+
+    def test_record_lists_cases_that_did_not_run(self):
+        page = peg_phase.record_page({("peg", 90): figures(1.3)}, {("teg", 90): "ngspice failed in teg_90.sp"},
+                                     "a test")
+        self.assertIn("did not run: ngspice failed in teg_90.sp", page)
+        self.assertIn("     - 1.30", page)
+        self.assertLess(page.index("   * - PEG"), page.index("   * - TEG"))
 
     def test_no_cases_fails(self):
         with self.assertRaises(ValueError):

@@ -70,8 +70,9 @@ Mismatch figures give the worst sample. Fast mismatch sample 30 of the select be
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3, GNU make, the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff` whose last
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Python 3, GNU make, the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The layout pictures need
+KLayout's Python module. Only a run of `signoff` whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list.
 
 ## Use
@@ -85,3 +86,14 @@ Run the tests (the project's unit tests, then `signoff run` on every configurati
     make test
 
 `make system CORNER=slow` runs the same bench at another locked corner.
+
+The sample-and-hold and the enable comparator are drawn by `layout/sample_hold.tcl` and
+`layout/enable_comparator.tcl`. `make layout` writes their GDS under `build/layout`, and
+`make layout_png` redraws the pictures in `doc/img`. Each drawn block has a configuration of its
+own (`signoff/sample_hold.toml`, `signoff/enable_comparator.toml`) for DRC, LVS, extraction and one
+row on the block alone, and every whole-circuit bench simulates both from their extraction.
+
+Sweeps too long for the test command are make targets that write their results into `doc/`:
+`make peg_phase` (the PEG phase against the open interval), `make midpoint_sweep` (window power and
+midpoint against VOC and the store range) and `make crossings` (the benches at crossed corners).
+`JOBS=N` sets how many runs of the first two go at once.
