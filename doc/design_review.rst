@@ -180,7 +180,8 @@ schematic and typical unless a corner is named.
        two, whose femtofarad inner node stopped the solver at slow crossings. ``system``,
        ``peg_system`` and ``peg_phase`` run at a relative tolerance of 1e-4, as the block benches
        do (Design failures, Slow crossings of the first driver stage).
-     - ``peg_system`` at every corner, the project's row ``peg_harvest_every_corner``
+     - ``peg_system`` at every corner, the project's row ``peg_harvest_every_corner``; with the
+       unstacked stage ``peg_system`` stops at 9.67 ms at the typical corner, listed as open
    * - 10
      - The drawn blocks had estimated wire loads only.
      - medium

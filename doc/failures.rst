@@ -225,7 +225,8 @@ transient tolerance of 1 that the xspice bridges force), and in ``system`` at th
 bias line, only moved the stops to other levels. The first stage was a stacked inverter, whose
 inner nodes carried a femtofarad each. Each side is now one device of twice the length, the same
 crowbar current without the inner node, and the rectifier deck ran at all 52 levels at 1e-3 and
-the ``system`` case past 1 ms.
+the ``system`` case past 1 ms. ``system`` then ran to its end at every corner, but ``peg_system``
+stopped at 9.67 ms at the typical corner, which is not yet explained.
 
 In ``peg_system`` at the slow corner and 1e-3, the spent latch of diode B flipped within one step
 at its comparator's rise, without its gate having moved, so that diode never turned on and its
