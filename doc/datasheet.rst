@@ -96,7 +96,8 @@ Below that the source parks at the store voltage plus the switch drop.
 Performance
 -----------
 
-The figures come from one sign-off run (``signoff run signoff/gabtep.toml`` of 2026-12-23, made by
+The figures below predate the drawn blocks and the rectifier's turn-off change, and the README's
+results table holds those of the later run of commit 689aa41. The figures come from one sign-off run (``signoff run signoff/gabtep.toml`` of 2026-12-23, made by
 ``.ci/run`` on a clean clone of commit c119671) on the transistor netlists with estimated wire
 loads. Mismatch figures give the worst sample. A blank cell is a corner that the row does not name.
 
