@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all rtl layout layout_png system peg_phase midpoint_sweep crossings test clean
+.PHONY: all rtl layout layout_png system peg_phase midpoint_sweep crossings rect_levels test clean
 
 all: rtl layout
 
@@ -42,6 +42,10 @@ peg_phase: rtl layout
 
 midpoint_sweep: rtl layout
 	python3 tools/midpoint.py --jobs $(JOBS)
+
+rect_levels:
+	signoff sim sweeps/rect_levels.toml rect_levels --corner $(CORNER) -j $(JOBS) \
+		--at level=$(shell seq -s, 1.20 0.01 1.65) --out build/signoff/rect_levels_$(CORNER)
 
 crossings: rtl
 	python3 tools/crossings.py

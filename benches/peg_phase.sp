@@ -1,4 +1,4 @@
-PEG phase against the peak-aligned open interval, first decision from reset
+PEG phase against the first open interval after reset
 .include cells/gabtep.spice
 .include benches/generators.spice
 .param phase=135 peg_voc=3.0 teg_voc=2.9
@@ -12,6 +12,13 @@ crect rect 0 0.2u
 xstore sto vddpin store_supply
 * stated start, the TEG at open circuit and rect near the PEG's crest
 .ic v(teg)={teg_voc} v(xstore.charge)={vdd} v(sto)={vdd} v(rect)={peg_voc-0.05}
+.ic v(pega)={max(0, -peg_voc*cos(phase*3.14159265/180))} v(pegb)={max(0, peg_voc*cos(phase*3.14159265/180))}
+
+* Both diodes start armed, as a running rectifier is once each terminal has swung high since
+* the last crest. A diode that starts spent misses the only crest inside the interval at
+* phases from 120 deg.
+.ic v(xdut.xanalog.xrect.armeda)={peg_voc-0.05} v(xdut.xanalog.xrect.spenta)=0
++ v(xdut.xanalog.xrect.armedb)={peg_voc-0.05} v(xdut.xanalog.xrect.spentb)=0
 
 * clock and reset
 vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
@@ -22,14 +29,17 @@ vorder order 0 {teg_voc - peg_voc}
 vphase phase 0 {phase}
 vpeak peak_current 0 {6.2832*80*0.2u*peg_voc}
 
-.save v(order) v(rect) v(teg) v(xdut.strobe) v(xdut.sel) v(xdut.peak) v(xdut.xanalog.teg8) v(xdut.xanalog.peg8)
+.save v(order) v(rect) v(teg) v(xdut.strobe) v(xdut.sel) v(xdut.xanalog.teg8) v(xdut.xanalog.peg8)
 + v(phase) v(peak_current) v(pega) v(pegb) v(xdut.xanalog.xrect.gatea) v(xdut.xanalog.xrect.gateb)
 .option method=gear reltol=1e-4 chgtol=1e-17
 .control
-* The first strobe ends an open interval that starts at most 63 cycles after reset, so the
-* run pauses there and continues only until its decision has reached sel.
+* Reset starts the first open interval at once, so the run pauses at its strobe and continues
+* only until the decision has reached sel.
+* The run starts from an operating point with the stated nodes held, not from uic. Under uic
+* the latch nodes share charge with the uncharged gate capacitance around them, and latch A
+* read spent 100 ns in.
 stop when v(xdut.strobe) gt 0.6
-tran 10n 16m 0 2u uic
+tran 10n 16m 0 2u
 let run_end = time[length(time)-1] + 200u
 delete all
 stop when time gt $&run_end
@@ -45,29 +55,48 @@ meas tran peg8 find v(xdut.xanalog.peg8) at=$&strobe_end
 meas tran sel_level find v(xdut.sel) at=$&decided
 meas tran rect_peak max v(rect) from=$&interval_start to=$&strobe_end
 meas tran rect_strobe find v(rect) at=$&strobe_end
-meas tran last_peak when v(xdut.peak)=0.6 rise=last from=0 to=$&interval_start
 
 * rect's load inside the open interval, idle and while a diode conducts
 * No ammeter sits on rect or a generator terminal (Design failures, Ammeters beside large
-* capacitors), so the pin currents come from the capacitors: rect's 0.2 uF gives the current
-* into the pin, and the generator's current less its own capacitors gives the diode current.
+* capacitors), so the pin currents come from the capacitors: rect's 0.2 uF gives the charge
+* that leaves the pin, and the generator's charge less its own capacitors gives the diode's.
+* Charges are summed from the increments of each time step, because deriv gave spikes of
+* tens of amperes at the sub-picosecond steps of a turn-off.
 let on_a = v(xdut.xanalog.xrect.gatea) lt 0.5*v(rect)
 let on_b = v(xdut.xanalog.xrect.gateb) lt 0.5*v(rect)
 let conducting = on_a | on_b
-let pin = -0.2u*deriv(v(rect))
-let source = v(peak_current)[0]*sin(2*pi*80*time + v(phase)[0]*pi/180)
-let into_a = source - 0.2u*deriv(v(pega) - v(pegb)) - 10p*deriv(v(pega))
-let into_b = -source + 0.2u*deriv(v(pega) - v(pegb)) - 10p*deriv(v(pegb))
-let diode = on_a*into_a + on_b*into_b
 let inside = (time ge interval_start) & (time le strobe_end)
-let idle_time = integ(inside*(1 - conducting))
-let conducting_time = integ(inside*conducting)
-let idle_charge = integ(inside*(1 - conducting)*pin)
-let conducting_charge = integ(inside*conducting*(pin + diode))
-let last = length(time) - 1
-let rect_load_idle_ua = 1e6*idle_charge[last]/idle_time[last]
-let rect_load_conducting_ua = 1e6*conducting_charge[last]/max(conducting_time[last], 1n)
-let conducting_us = 1e6*conducting_time[last]
+let source = v(peak_current)[0]*sin(2*pi*80*time + v(phase)[0]*pi/180)
+let rail = v(rect)
+let across = v(pega) - v(pegb)
+let terminal_a = v(pega)
+let terminal_b = v(pegb)
+let count = length(time)
+let step = time[1,count-1] - time[0,count-2]
+let pin = -0.2u*(rail[1,count-1] - rail[0,count-2])
+let generator = 0.5*(source[1,count-1] + source[0,count-2])*step - 0.2u*(across[1,count-1] - across[0,count-2])
+let into_a = generator - 10p*(terminal_a[1,count-1] - terminal_a[0,count-2])
+let into_b = -generator - 10p*(terminal_b[1,count-1] - terminal_b[0,count-2])
+let both_inside = inside[1,count-1]*inside[0,count-2]
+let idle = both_inside*(1 - conducting[1,count-1])*(1 - conducting[0,count-2])
+let held_a = both_inside*on_a[1,count-1]*on_a[0,count-2]
+let held_b = both_inside*on_b[1,count-1]*on_b[0,count-2]
+let held = both_inside*conducting[1,count-1]*conducting[0,count-2]
+let steps = length(step)
+let idle_time = mean(idle*step)*steps
+let conducting_time = mean(held*step)*steps
+let idle_charge = mean(idle*pin)*steps
+let conducting_charge = mean(held*pin + held_a*into_a + held_b*into_b)*steps
+let rect_load_idle_ua = 1e6*idle_charge/idle_time
+let rect_load_conducting_ua = 1e6*conducting_charge/max(conducting_time, 1n)
+let conducting_us = 1e6*conducting_time
+
+* time from the last conduction in the interval to the strobe, -1 without one
+let conducting_end = vecmax(inside*conducting*time)
+let crest_lead_ms = -1
+if conducting_end gt 0
+  let crest_lead_ms = (strobe_end - conducting_end)*1e3
+end
 
 * The margin is signed toward the higher source, so a reversed input shows as negative.
 let teg_higher = v(order)[0] gt 0
@@ -79,7 +108,6 @@ end
 let teg8_mv = teg8*1e3
 let peg8_mv = peg8*1e3
 let decision_ms = strobe_end*1e3
-let peak_lead_us = (interval_start - last_peak)*1e6
 let rect_sag_mv = (rect_peak - rect_strobe)*1e3
 echo "sel = $&sel_level"
 echo "correct = $&correct"
@@ -87,7 +115,7 @@ echo "margin_mv = $&margin_mv"
 echo "teg8_mv = $&teg8_mv"
 echo "peg8_mv = $&peg8_mv"
 echo "decision_ms = $&decision_ms"
-echo "peak_lead_us = $&peak_lead_us"
+echo "crest_lead_ms = $&crest_lead_ms"
 echo "rect_sag_mv = $&rect_sag_mv"
 echo "rect_load_idle_ua = $&rect_load_idle_ua"
 echo "rect_load_conducting_ua = $&rect_load_conducting_ua"

@@ -31,9 +31,9 @@ xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
 * a diode that turns off with current left (offset, or rect pulled down by the power switch)
 * turns on again within microseconds and chatters to the end of the half-cycle.
 xda cmpa nota da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
-xdb da spenta vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
+xdb da heldas vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
 xdc cmpb notb dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
-xdd dc spentb vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
+xdd dc heldbs vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
 
 * spent latches, set once the diode gate is low, cleared by the other terminal
 * Set from the gate itself, spent rises microseconds after nota has settled low and opened the
@@ -48,17 +48,36 @@ xla2 spenta armeda la1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla3 spenta pegb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla4 spenta armeda vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla5 la5 cona rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
-xla6 armeda spenta la5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xla6 armeda heldas la5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla7 armeda cona vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
-xla8 armeda spenta vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xla8 armeda heldas vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb1 lb1 pega rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb2 spentb armedb lb1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb3 spentb pega vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb4 spentb armedb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb5 lb5 conb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
-xlb6 armedb spentb lb5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xlb6 armedb heldbs lb5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb7 armedb conb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
-xlb8 armedb spentb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+xlb8 armedb heldbs vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
+
+* slow latch feedback
+* The latch holds through a current-starved stage that moves its 20 fF at most 2.5 V/us. A
+* latch of minimum devices could flip within one solver step at a comparator trip, with no
+* set input, and the diode then missed its half-cycle.
+xfa1 spentan spenta vss vss sg13_hv_nmos w=0.5u l=1u $ minimum hv
+xfa2 spentan spenta rect rect sg13_hv_pmos w=0.5u l=1u $ minimum hv
+xfa3 heldas spentan fa3 vss sg13_hv_nmos w=0.5u l=1u $ switch
+xfa4 fa3 sink vss vss sg13_hv_nmos w=4u l=40u $ 50 na
+xfa5 heldas spentan fa5 rect sg13_hv_pmos w=0.5u l=1u $ switch
+xfa6 fa5 ref rect rect sg13_hv_pmos w=4u l=4u $ about 10 na from the reference
+xcfa heldas vss cap_cmim w=3.65u l=3.65u $ 20 ff
+xfb1 spentbn spentb vss vss sg13_hv_nmos w=0.5u l=1u $ minimum hv
+xfb2 spentbn spentb rect rect sg13_hv_pmos w=0.5u l=1u $ minimum hv
+xfb3 heldbs spentbn fb3 vss sg13_hv_nmos w=0.5u l=1u $ switch
+xfb4 fb3 sink vss vss sg13_hv_nmos w=4u l=40u $ 50 na
+xfb5 heldbs spentbn fb5 rect sg13_hv_pmos w=0.5u l=1u $ switch
+xfb6 fb5 ref rect rect sg13_hv_pmos w=4u l=4u $ about 10 na from the reference
+xcfb heldbs vss cap_cmim w=3.65u l=3.65u $ 20 ff
 
 * common-gate comparators
 * The sensing devices are slightly narrower than the reference, so a conducting diode turns off
@@ -135,4 +154,10 @@ xw27 la1 vss cparasitic c=1f
 xw28 la5 vss cparasitic c=1f
 xw29 lb1 vss cparasitic c=1f
 xw30 lb5 vss cparasitic c=1f
+xw31 spentan vss cparasitic c=2f
+xw32 spentbn vss cparasitic c=2f
+xw33 fa3 vss cparasitic c=1f
+xw34 fa5 vss cparasitic c=1f
+xw35 fb3 vss cparasitic c=1f
+xw36 fb5 vss cparasitic c=1f
 .ends

@@ -33,9 +33,10 @@ and is closed by the fix shown, unless the last column says otherwise.
      - The rectifier's comparators take a fixed current from the bias block, and the static load
        on ``rect`` is held to about 1 uA. The strobe falls within 0.15 ms of a peak because of
        fix 1.
-     - ``rectifier`` (``rect_load_ua``), ``select`` (``margin_mv`` beside the count). The one
-       ``peg_phase`` case run so far saw ``rect`` sag 76 mV in the 0.56 ms before the strobe, and
-       that case is listed as open
+     - ``rectifier`` (``rect_load_ua``), ``select`` (``margin_mv`` beside the count), and the
+       project's rows ``peg_phase``, ``peg_phase_margin`` and ``peg_phase_rect_idle_load``. At the
+       first decision from reset with the PEG higher the margin is 4.8 mV and ``rect`` carries
+       1.3 uA while idle, both listed as open
    * - 3
      - Fast corner, 70 C, TEG 3.0 V. With ``sample1`` still closed in count 64 the switch pulls
        the node to 1.56 V, C1 ends at 0.19 V and the final switch sees 180 mV for the whole hold.
@@ -57,7 +58,8 @@ and is closed by the fix shown, unless the last column says otherwise.
      - medium
      - Ron is at most 0.6 kOhm (TEG) and 0.4 kOhm (PEG), the enable comparators take at most
        1.5 us, and the tracked range is stated as VL >= Vstore + 50 mV.
-     - ``trim`` at 3.0 and 3.3 V; the midpoint sweep over 2.4 to 3.3 V is not run yet
+     - ``trim`` at 3.0 and 3.3 V, and ``make midpoint_sweep`` over 2.4 to 3.3 V (every tracked
+       case ran to its end; the parked cases are listed as open)
    * - 6
      - A closed-loop midpoint from reset costs minutes, so a binary trim search under mismatch
        costs hundreds of CPU-minutes.
@@ -70,7 +72,8 @@ and is closed by the fix shown, unless the last column says otherwise.
        closed and the store follows the source, overstressing the sg13_lv control.
      - medium
      - None in this release. The store range is an operating condition held by the system load.
-     - a ``system`` run started with the store at 1.31 V, not run yet and listed
+     - ``make midpoint_sweep`` runs ``system`` with the store at 1.31 V (ran to its end at the
+       typical corner, 99.86%)
    * - 8
      - TEG 3.0 V alone, slow corner, 0 C, store 1.1 V. A cross-coupled rail selector gives the
        PMOS from ``teg`` only 0.325 to 0.475 V of drive, so ``vhigh`` sits a junction drop below
@@ -88,8 +91,8 @@ and is closed by the fix shown, unless the last column says otherwise.
      - ``peak`` is a level that is high whenever no rectifier diode conducts, so it stays high for
        milliseconds after each conduction phase. The sequencer synchronises it in two registers
        and takes its rising edge.
-     - ``rect_start`` (``peak_edges``) and ``peg_phase``, whose one completed case opened the
-       interval 254 us after the last rising edge of ``peak``; the full sweep is listed as not run
+     - ``rect_start`` (``peak_edges``) and ``make peg_phase``, whose 18 cases that reached a
+       decision all decided correctly; 6 cases do not start, listed as open
 
 Review of the first transistor cut
 ----------------------------------
@@ -148,8 +151,8 @@ schematic and typical unless a corner is named.
        PEG bench model's start-up offset (Design failures, PEG generator offset) was another cause
        of false ``rect`` levels and is removed. ``peg_phase`` prints ``rect``'s load while the
        rectifier idles (about 1.2 uA at 2.95 V) and while a diode conducts.
-     - ``make peg_phase`` records the whole sweep; the sweep has not been run through with this
-       rectifier, and the row on the worst phase is listed as open
+     - ``make peg_phase`` records the whole sweep (18 of 24 cases reach a decision, all correct),
+       and the project's row ``peg_phase`` holds the worst phase in each order
    * - 6
      - ``nbias`` and ``pbias`` carried 10 fF each, and switching edges stalled the solver at
        "trouble with node nbias".
@@ -179,9 +182,11 @@ schematic and typical unless a corner is named.
      - The rectifier's first driver stage is one long device on each side in place of a stack of
        two, whose femtofarad inner node stopped the solver at slow crossings. ``system``,
        ``peg_system`` and ``peg_phase`` run at a relative tolerance of 1e-4, as the block benches
-       do (Design failures, Slow crossings of the first driver stage).
-     - ``peg_system`` at every corner, the project's row ``peg_harvest_every_corner``; with the
-       unstacked stage ``peg_system`` stops at 9.67 ms at the typical corner, listed as open
+       do (Design failures, Slow crossings of the first driver stage). The spent latch holds
+       itself through a current-starved stage, so that it cannot change state within one solver
+       step (Design failures, Spent latch set within one step).
+     - ``peg_system`` at every corner, the project's row ``peg_harvest_every_corner``, and
+       ``make rect_levels`` (the rectifier alone with ``rect`` held at 1.20 to 1.65 V)
    * - 10
      - The drawn blocks had estimated wire loads only.
      - medium

@@ -226,7 +226,7 @@ bias line, only moved the stops to other levels. The first stage was a stacked i
 inner nodes carried a femtofarad each. Each side is now one device of twice the length, the same
 crowbar current without the inner node, and the rectifier deck ran at all 52 levels at 1e-3 and
 the ``system`` case past 1 ms. ``system`` then ran to its end at every corner, but ``peg_system``
-stopped at 9.67 ms at the typical corner, which is not yet explained.
+stopped at 9.67 ms at the typical corner (Spent latch set within one step).
 
 In ``peg_system`` at the slow corner and 1e-3, the spent latch of diode B flipped within one step
 at its comparator's rise, without its gate having moved, so that diode never turned on and its
@@ -234,3 +234,38 @@ half-cycles went through the body diode (73.9%). At 1e-4 the same run gave one t
 half-cycle and 99.07%. The whole-circuit benches in which the rectifier works (``system``,
 ``peg_system``, ``peg_phase``) run at 1e-4, as the block benches do, and those without a PEG
 stay at 1e-3.
+
+Spent latch set within one step
+-------------------------------
+
+``peg_system`` stopped at 9.67 ms at the typical corner with "timestep too small" and no node
+named. The nodes saved around the stop showed diode B's comparator output rising through 0.48 V
+into the first driver stage, with the spent latch armed and its set node at 1.6 uV. A deck of the
+rectifier alone with ``rect`` held at one level and the whole-circuit benches' tolerances
+(``make rect_levels``, 1.20 to 1.65 V) showed the same edge without a stop. At 11 of 46 levels at
+the typical corner the spent latch went from armed to spent within one step of 40 to 100 ns as the
+comparator output passed about 0.45 V, while its set input stayed low, and that diode missed its
+half-cycle. The latch of minimum devices changes state in a few nanoseconds, so a step of 100 ns
+admits a solution in either state, and the solver took the other one. In a first version of the
+deck (default transient tolerance, 33 levels) 20 fF on each latch node left 31 levels with a missed
+half-cycle and 20 fF on the comparator outputs 32, as many as without them. An absolute current
+tolerance of 0.01 pA removed the misses in that deck and the stop in ``peg_system``, but stopped
+``peg_phase`` at clock edges on the generator's 0.2 uF node, so it was not kept.
+
+The latch now holds itself through a current-starved stage that moves 20 fF at no more than
+2.5 V/us, so it cannot change state within one step, and it is still set and cleared within a few
+microseconds of its inputs.
+
+TEG switch chatter while the TEG is parked
+------------------------------------------
+
+Where the lower threshold lies within 50 mV of the store, the switch cannot pull the TEG down to
+it, and the TEG parks on the store. The switch then carries about 58 uA and drops 26 to 30 mV,
+which is the forward detector's threshold. The reverse flag has no hysteresis and holds the gate
+that forms ``on`` mid-rail, and each edge of the pass device's gate kicks its floating well, which is
+also the body of the detector pair, by 0.25 to 0.3 V. The switch then turns over every 220 to
+270 ns at the fast corner, and at the typical and slow corners the run stops at the first turn-off.
+This is why ``startup`` stops at the slow_cold crossing and does not finish at fast_hot_low and
+ff_wcs, and why 7 of the 8 parked cases of the midpoint sweep fail. The power switch is not mended
+yet. Hysteresis on the reverse flag, a detector threshold clear of the parked drop, and a held well
+are the candidates.

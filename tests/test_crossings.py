@@ -2,6 +2,7 @@ import json
 import shutil
 import sys
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -261,6 +262,44 @@ class Page(unittest.TestCase):
             self.assertRegex(line, r"^   (\*| ) - \S")
         self.assertIn("stopped at 6.61 ms, timestep too small at node xdut.xanalog.set", text)
         self.assertIn("reached the end (480 s)", text)
+        self.assertIn("drawn blocks (sample_hold and enable_comparator) were simulated from their extraction",
+                      " ".join(text.split()))
+        self.assertIn("rail_loop", text)
+
+
+class Configuration(unittest.TestCase):
+    def load(self, name):
+        with open(crossings.ROOT / name, "rb") as handle:
+            return tomllib.load(handle)
+
+    def test_same_netlists_as_signoff(self):
+        crossing, signoff = self.load(crossings.CONFIG), self.load(crossings.LIMIT_FILES[1])
+        self.assertEqual(crossing["library"], signoff["library"])
+        self.assertEqual(crossing.get("cell"), signoff.get("cell"))
+
+    def test_benches_are_signoff_benches(self):
+        signoff = {bench["name"]: bench for bench in self.load(crossings.LIMIT_FILES[1])["bench"]}
+        benches = self.load(crossings.CONFIG)["bench"]
+        for bench in benches:
+            self.assertEqual(bench, signoff[bench["name"]])
+        self.assertEqual(sorted(crossings.BENCHES), sorted(bench["name"] for bench in benches))
+
+    def test_every_bench_runs_once(self):
+        self.assertEqual(sorted(crossings.RUN_ORDER), sorted(crossings.BENCHES))
+
+    def test_corners_are_defined(self):
+        names = [corner["name"] for corner in self.load(crossings.CONFIG)["corner"]]
+        self.assertEqual(names, list(crossings.CORNERS))
+
+
+class Options(unittest.TestCase):
+    def test_default_jobs(self):
+        self.assertEqual(crossings.options([]).jobs, 3)
+
+    def test_jobs_bound(self):
+        for jobs in ("0", "4"):
+            with self.subTest(jobs=jobs), self.assertRaises(ValueError):
+                crossings.options(["--jobs", jobs])
 
 
 if __name__ == "__main__":

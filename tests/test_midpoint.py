@@ -1,4 +1,5 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -48,6 +49,10 @@ class ReadRun(unittest.TestCase):
         self.assertAlmostEqual(run["stops"][0][0], 0.00661)
         self.assertIn("stopped at 6.61 ms", midpoint.status(run))
 
+    def test_stopped_figures_are_not_shown(self):
+        run = midpoint.read_run(STOPPED.replace("teg_window_power_pct =", "teg_window_power_pct = 0"))
+        self.assertEqual(midpoint.cell(run, "teg_window_power_pct", 2), "none, stopped")
+
     def test_missing_figure(self):
         run = midpoint.read_run(ENDED.replace("source_ok = 1\n", ""))
         self.assertFalse(run["ended"])
@@ -55,6 +60,56 @@ class ReadRun(unittest.TestCase):
     def test_printed_twice(self):
         with self.assertRaises(ValueError):
             midpoint.read_run(ENDED + "source_ok = 1\n")
+
+
+class Cases(unittest.TestCase):
+    def test_each_condition_once(self):
+        conditions = [(bench, midpoint.condition(midpoint.case_name(bench, corner, settings)
+                                                  .removeprefix(bench + "_")))
+                      for bench, corner, settings in midpoint.cases()]
+        self.assertEqual(len(conditions), len(set(conditions)))
+        self.assertEqual(len(conditions), 21)
+
+    def test_corner_store_not_repeated(self):
+        names = [midpoint.case_name(*case) for case in midpoint.cases()]
+        self.assertIn("system_alone_tt_teg_voc_3.3_vdd_1.3", names)
+        self.assertNotIn("system_alone_fast_teg_voc_2.4_vdd_1.3", names)
+        self.assertEqual(names[-1], "system_tt_vdd_1.31")
+
+
+class Collect(unittest.TestCase):
+    def write(self, out, case, log=ENDED, output=""):
+        bench, corner, settings = case
+        name = midpoint.case_name(*case)
+        # signoff names the folder with the value as a float
+        folder = out / name / "spec" / bench / "".join([corner] + [f"_{key}_{float(value)}" for key, value in settings])
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(log)
+        (out / f"{name}.out").write_text(output)
+
+    def test_timed_out_run(self):
+        timed_out = ("system_alone", "fast", (("teg_voc", 2.4),))
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder)
+            for case in midpoint.cases():
+                if case == timed_out:
+                    self.write(out, case, "Circuit: * run at ff\n",
+                               "system_alone fast_teg_voc_2.4: ngspice had not finished after 30 minutes; see x\n")
+                else:
+                    self.write(out, case)
+            runs = midpoint.collect(out)
+        run = runs["system_alone"][("fast", 1.3, 2.4)]
+        self.assertFalse(run["ended"])
+        self.assertEqual(midpoint.status(run), "not finished within 30 minutes")
+        self.assertEqual(len(runs["system_alone"]), 20)
+        self.assertTrue(runs["system"][("tt", 1.31, 3.0)]["ended"])
+
+    def test_missing_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder)
+            self.write(out, midpoint.cases()[0])
+            with self.assertRaises(FileNotFoundError):
+                midpoint.collect(out)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ margin_mv = 11.8
 teg8_mv = 362.1
 peg8_mv = 373.9
 decision_ms = 32.29
-peak_lead_us = 250
+crest_lead_ms = 4.8
 rect_sag_mv = 0.4
 rect_load_idle_ua = 0.66
 rect_load_conducting_ua = 0.9
@@ -24,7 +24,7 @@ conducting_us = 40
 
 def figures(margin, correct=1):
     return {"sel": 0.0, "correct": correct, "margin_mv": margin, "teg8_mv": 362.0, "peg8_mv": 374.0,
-            "decision_ms": 32.0, "peak_lead_us": 250.0, "rect_sag_mv": 0.5,
+            "decision_ms": 32.0, "crest_lead_ms": 4.8, "rect_sag_mv": 0.5,
             "rect_load_idle_ua": 0.6, "rect_load_conducting_ua": 0.8, "conducting_us": 40.0}
 
 
@@ -39,11 +39,32 @@ class Cases(unittest.TestCase):
         self.assertEqual(peg_phase.cases((105, 135, 165)),
                          [("peg", 105), ("peg", 135), ("peg", 165), ("teg", 105), ("teg", 135), ("teg", 165)])
 
+    def test_given_cases_keep_their_order(self):
+        self.assertEqual(peg_phase.parse_cases("teg:0, peg:165"), [("teg", 0), ("peg", 165)])
+
+    def test_garbled_case_fails(self):
+        for text in ("peg:", "both:90", "peg:90.5", "peg 90", "", "peg:360"):
+            with self.subTest(text=text), self.assertRaises(ValueError):
+                peg_phase.parse_cases(text)
+
+    def test_repeated_case_fails(self):
+        with self.assertRaises(ValueError):
+            peg_phase.parse_cases("peg:90,peg:90")
+
     def test_voltages(self):
         self.assertEqual(peg_phase.voltages("peg"), (3.0, 2.9))
         self.assertEqual(peg_phase.voltages("teg"), (2.9, 3.0))
         with self.assertRaises(ValueError):
             peg_phase.voltages("both")
+
+
+class RunName(unittest.TestCase):
+    def test_changed_files(self):
+        porcelain = " M benches/peg_phase.sp\n?? tools/new.py\nR  cells/old.spice -> cells/new.spice\n"
+        self.assertEqual(peg_phase.changed_files(porcelain), ["benches/peg_phase.sp", "tools/new.py", "cells/new.spice"])
+
+    def test_clean_tree(self):
+        self.assertEqual(peg_phase.changed_files(""), [])
 
 
 class DeckText(unittest.TestCase):
@@ -105,6 +126,22 @@ class Summary(unittest.TestCase):
         self.assertIn("did not run: ngspice failed in teg_90.sp", page)
         self.assertIn("     - 1.30", page)
         self.assertLess(page.index("   * - PEG"), page.index("   * - TEG"))
+
+    def test_worst_case_in_each_order(self):
+        results = {("peg", 0): figures(12.0), ("peg", 165): figures(4.0), ("teg", 0): figures(8.0),
+                   ("teg", 165): figures(20.0)}
+        self.assertEqual(peg_phase.worst_cases(results), {"peg": ("peg", 165), "teg": ("teg", 0)})
+        results = {("peg", 0): figures(4.0), ("peg", 165): figures(12.0), ("teg", 0): figures(20.0),
+                   ("teg", 165): figures(8.0)}
+        self.assertEqual(peg_phase.worst_cases(results), {"peg": ("peg", 0), "teg": ("teg", 165)})
+
+    def test_record_names_wrong_decisions_and_missing_conduction(self):
+        missed = dict(figures(-0.05, correct=0), crest_lead_ms=-1, conducting_us=0.0)
+        page = peg_phase.record_page({("peg", 135): missed, ("teg", 135): figures(22.0)}, {}, "a test")
+        self.assertIn("wrong with the PEG higher at 135 deg", page)
+        self.assertIn("least margin is -0.05 mV, at 135 deg", page)
+        self.assertIn("     - no conduction", page)
+        self.assertIn("     - 4.80", page)
 
     def test_no_cases_fails(self):
         with self.assertRaises(ValueError):

@@ -23,9 +23,11 @@ TREE = f"{OUT}/tree"
 PAGE = "doc/crossings.rst"
 CORNERS = ("slow_cold", "fast_hot_low", "ss_bcs", "ff_wcs")
 
-# longest first, so that the whole-circuit runs do not trail at the end
 BENCHES = ("system", "rect_start", "hold", "startup", "rectifier", "select", "rail", "buffer", "comparator",
            "bias")
+# Runs start longest first, so that none trails at the end. Startup goes first because it runs into its
+# 20 minute limit at the fast crossings.
+RUN_ORDER = ("startup",) + tuple(bench for bench in BENCHES if bench != "startup")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_START = re.compile(r"^([A-Za-z_]\w*)\s*=(.*)$")
@@ -36,6 +38,8 @@ ABORTED = re.compile(r"simulation\(s\) aborted")
 ERROR = re.compile(r"^\s*Error\b.*$", re.MULTILINE)
 END = "Simulation executed from .control section"
 TRANSIENT_OP = "Transient op started"
+# each run is one ngspice process, and the machine's share is three
+MAX_JOBS = 3
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -303,12 +307,24 @@ def corner_heading(corner):
             f"cap {corner['cap']}, hbt {corner['hbt']})")
 
 
+def netlist_text(drawn, netlists):
+    recorded = f"The results name the netlist {' and '.join(netlists)}." if netlists else "No netlist was recorded."
+    if not drawn:
+        return f"Every block was simulated from its schematic with estimated wire loads. {recorded}"
+    return (f"The drawn blocks ({series(drawn)}) were simulated from their extraction, with capacitance only, "
+            f"and every other block from its schematic with estimated wire loads, as in sign-off. {recorded}")
+
+
 def page(root, record, corners, command):
     # limits and corners of the commit that was run, not of the tree as it is now
     source = root / TREE if (root / TREE / LIMIT_FILES[0]).exists() else root
     rows = limit_rows(source)
     with open(source / CONFIG, "rb") as handle:
-        defined = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+        crossing_config = tomllib.load(handle)
+    defined = {corner["name"]: corner for corner in crossing_config["corner"]}
+    drawn = [cell["name"] for cell in crossing_config.get("cell", []) if "layout" in cell]
+    with open(source / LIMIT_FILES[1], "rb") as handle:
+        left_out = [bench["name"] for bench in tomllib.load(handle).get("bench", []) if bench["name"] not in BENCHES]
     runs = {(bench, corner): read_run(root, bench, corner, rows) for bench in BENCHES for corner in corners}
     netlists = sorted(set().union(*(run["netlists"] for run in runs.values())))
     stopped = sorted({bench for (bench, _), run in runs.items() if end_text(run).split(" (")[0] != "reached the end"})
@@ -326,10 +342,11 @@ def page(root, record, corners, command):
         "specification's limits and runs the project's benches unchanged. They are not sign-off corners, "
         "and CI does not run them.",
         f"Every bench ran once at each crossing, in one run started on {record['date']} on a clean export of "
-        f"commit {record['commit']}{config}. The netlists were {' and '.join(netlists) or 'not recorded'}, "
-        "with estimated wire loads, the seeds were fixed and no mismatch samples were drawn. The "
-        "whole-circuit bench system runs from reset with the sequencer in Icarus through d_cosim. The "
-        "benches system_alone, peg_system and trim were not run at the crossings.",
+        f"commit {record['commit']}{config}. {netlist_text(drawn, netlists)} The seeds were fixed and no "
+        "mismatch samples were drawn. The whole-circuit bench system runs from reset with the sequencer "
+        "in Icarus through d_cosim. "
+        + (f"The sign-off bench{'es' if len(left_out) > 1 else ''} {series(left_out)} "
+           f"{'were' if len(left_out) > 1 else 'was'} not run at the crossings." if left_out else ""),
         "A limit is shown where the specification has a row on the figure, with the corners that the row "
         "names. Each value is compared with every such row, and a value that misses a bound is followed "
         "by that bound in parentheses, with the row's corners or the word stretch. A figure printed more "
@@ -375,17 +392,22 @@ def snapshot(root):
     subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
     committed = (tree / CONFIG).exists() and (tree / CONFIG).read_bytes() == (root / CONFIG).read_bytes()
     shutil.copy(root / CONFIG, tree / CONFIG)
-    subprocess.run(["make", "rtl"], cwd=tree, capture_output=True, check=True)
+    subprocess.run(["make", "rtl", "layout"], cwd=tree, capture_output=True, check=True)
     return committed
 
 
-def main():
+def options(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"runs at a time, at most {MAX_JOBS}")
     parser.add_argument("--collect", action="store_true", help="write the page from the last runs only")
-    arguments = parser.parse_args()
-    if not 1 <= arguments.jobs <= 2:
-        raise ValueError("at most two runs at a time")
+    arguments = parser.parse_args(argv)
+    if not 1 <= arguments.jobs <= MAX_JOBS:
+        raise ValueError(f"--jobs must be 1 to {MAX_JOBS}, not {arguments.jobs}")
+    return arguments
+
+
+def main():
+    arguments = options()
     out = ROOT / OUT
     command = "python3 tools/crossings.py" + (" --collect" if arguments.collect else "")
 
@@ -398,7 +420,7 @@ def main():
         record = {"command": command, "date": datetime.date.today().isoformat(), "commit": commit,
                   "config_committed": snapshot(ROOT)}
         (out / "run.json").write_text(json.dumps(record))
-        queue = [(bench, corner) for bench in BENCHES for corner in CORNERS]
+        queue = [(bench, corner) for bench in RUN_ORDER for corner in CORNERS]
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             for line in pool.map(lambda case: simulate(ROOT, *case), queue):
                 print(line, flush=True)

@@ -3,6 +3,9 @@ import argparse
 import re
 import subprocess
 import sys
+import textwrap
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from crossings import parse_figures, stops
@@ -20,11 +23,18 @@ STORE_VOCS = (2.4, 3.3)
 DEFAULT_VOC = 3.0
 HIGH_STORE = 1.31
 CORNER_STORE = {"tt": 1.2, "slow": 1.1, "fast": 1.3}
+# what the runs read, for naming the tree in the page
+INPUTS = ("cells", "rtl", "layout", "benches/system.sp", "benches/system_alone.sp", "benches/system_body.spice",
+          "benches/generators.spice", "sweeps/midpoint.toml", "tools/midpoint.py")
+RECORD = "made.txt"
+LOWER = 0.95
+TRACKED_MARGIN = 0.05
 FIGURES = ("teg_window_power_pct", "midpoint_error_pct", "source_ok", "latch_flips_uncaused")
 END = "Simulation executed from .control section"
 FOLDER = re.compile(r"^(tt|slow|fast)((?:_(?:teg_voc|vdd)_[-+.\deE]+)*)$")
 EMPTY = re.compile(r"^\w+\s*=\s*$")
 SETTING = re.compile(r"_(teg_voc|vdd)_([-+.\deE]+)")
+TIMED_OUT = re.compile(r"had not finished after (\d+) minutes")
 
 
 def condition(folder_name):
@@ -38,7 +48,7 @@ def condition(folder_name):
     return corner, store, float(settings.get("teg_voc", DEFAULT_VOC))
 
 
-def read_run(log_text):
+def read_run(log_text, signoff_output=""):
     """Figures of one run and where it stopped; a run without its figures and end is never a pass."""
     stopped = stops(log_text)
     # a stopped run echoes its figures empty, which counts as not printed
@@ -51,26 +61,48 @@ def read_run(log_text):
                 raise ValueError(f"{name} printed {len(figures[name])} times")
             values[name] = figures[name][0]
     ended = END in log_text and not stopped and len(values) == len(FIGURES)
-    return {"values": values, "stops": stopped, "ended": ended}
+    timeout = TIMED_OUT.search(signoff_output)
+    return {"values": values, "stops": stopped, "ended": ended,
+            "timeout": int(timeout.group(1)) if timeout and not ended else None}
 
 
-def collect(out, bench=BENCH):
+def cases():
+    """Every run of the sweep as (bench, corner, settings); a store that is the corner's own is not run twice."""
+    runs = [(BENCH, corner, (("teg_voc", voc),)) for corner in CORNERS for voc in VOCS]
+    runs += [(BENCH, corner, (("teg_voc", voc), ("vdd", store))) for corner in CORNERS for store in STORES
+             for voc in STORE_VOCS if store != CORNER_STORE[corner]]
+    runs.append(("system", "tt", (("vdd", HIGH_STORE),)))
+    return runs
+
+
+def case_name(bench, corner, settings):
+    return "_".join([bench, corner] + [f"{name}_{value:g}" for name, value in settings])
+
+
+def collect(out):
+    """Runs under the sweep's folder, as {bench: {(corner, store, voc): run}}."""
     runs = {}
-    folders = sorted((out / "spec" / bench).glob("*/"))
-    for folder in folders:
-        key = condition(folder.name)
-        log = folder / "run.log"
-        if not log.is_file():
-            raise FileNotFoundError(f"{log} is missing")
-        if key in runs:
-            raise ValueError(f"two runs at {key}")
-        runs[key] = read_run(log.read_text(errors="replace"))
-    if not runs:
-        raise FileNotFoundError(f"no runs of {bench} under {out}")
+    for log in sorted(out.glob("*/spec/*/*/run.log")):
+        bench = log.parent.parent.name
+        key = condition(log.parent.name)
+        if key in runs.setdefault(bench, {}):
+            raise ValueError(f"two runs of {bench} at {key}")
+        record = out / f"{log.parents[3].name}.out"
+        output = record.read_text(errors="replace") if record.exists() else ""
+        runs[bench][key] = read_run(log.read_text(errors="replace"), output)
+    missing = [case_name(*case) for case in cases()
+               if condition(case_name(*case).removeprefix(case[0] + "_")) not in runs.get(case[0], {})]
+    if missing:
+        raise FileNotFoundError(f"no run log under {out} for {', '.join(missing)}")
     return runs
 
 
 def cell(run, name, digits):
+    # ngspice prints zeros for the measures of a stopped transient
+    if run["stops"]:
+        return "none, stopped"
+    if run["timeout"]:
+        return "none, not finished"
     if name in run["values"]:
         return f"{run['values'][name]:.{digits}f}"
     return "not printed"
@@ -79,11 +111,18 @@ def cell(run, name, digits):
 def status(run):
     if run["ended"]:
         return "reached its end"
+    if run["timeout"]:
+        return f"not finished within {run['timeout']} minutes"
     if run["stops"]:
         time, cause = run["stops"][0]
         where = f"at {time * 1e3:.3g} ms" if time is not None else ""
         return f"stopped {where}, {cause}".replace("  ", " ")
     return "ended without its figures"
+
+
+def parked(store, voc):
+    """The TEG parks on the store where the lower threshold is not 50 mV above it."""
+    return LOWER * voc / 2 < store + TRACKED_MARGIN
 
 
 def rows(runs):
@@ -94,6 +133,7 @@ def rows(runs):
             f"   * - {corner}",
             f"     - {store:.2f}",
             f"     - {voc:.2f}",
+            f"     - {'parked' if parked(store, voc) else 'tracked'}",
             f"     - {cell(run, 'teg_window_power_pct', 2)}",
             f"     - {cell(run, 'midpoint_error_pct', 2)}",
             f"     - {cell(run, 'source_ok', 0)}",
@@ -110,6 +150,7 @@ HEADER = [
     "   * - Corner",
     "     - Store (V)",
     "     - VOC (V)",
+    "     - TEG",
     "     - Window power (%)",
     "     - Midpoint error (%)",
     "     - Source ok",
@@ -118,64 +159,98 @@ HEADER = [
 ]
 
 
+def summary(runs):
+    ended = {kind: [run["ended"] for (corner, store, voc), run in runs.items() if parked(store, voc) == kind]
+             for kind in (False, True)}
+    return (f"Of the runs with the TEG in its tracked range, {sum(ended[False])} of {len(ended[False])} reached "
+            f"their end. Of the runs with the TEG parked, {sum(ended[True])} of {len(ended[True])} did.")
+
+
 def page(runs, high, made):
+    stores = ", ".join(f"{corner} {store:g} V" for corner, store in CORNER_STORE.items())
+    paragraphs = [
+        "The whole front end runs from reset with the TEG alone (the ``system_alone`` bench), and the figures "
+        "come from its tracking window from 7.5 to 9.5 ms. Each corner runs at its own store voltage "
+        f"({stores}) over VOC from 2.4 to 3.3 V, and at the other ends of the store range with VOC at 2.4 and "
+        "3.3 V.",
+        f"The TEG is tracked while the lower threshold ({LOWER:g} VOC/2) lies at least {TRACKED_MARGIN * 1e3:.0f} mV "
+        "above the store. Closer to the store the switch cannot pull the TEG down to the threshold, and the TEG "
+        "parks just above the store, so the midpoint error there follows the store and not the trim. The "
+        "column TEG says which case a run is in. " + summary(runs),
+        "A run that stopped on \"timestep too small\", or that did not finish within the bench's 30 minutes, "
+        "gives no figures, and its last column says which. An uncaused latch flip is an edge of the enable latch "
+        "in the window with no edge of either enable comparator in the 5 us before.",
+        f"The figures come from {made}, with the sample-and-hold and the enable comparators extracted from their "
+        "layouts and every other block schematic with estimated wire loads.",
+    ]
     lines = [
-        f".. Generated by tools/midpoint.py ('make midpoint_sweep'). Edit the script and regenerate.",
+        ".. Generated by tools/midpoint.py ('make midpoint_sweep'). Edit the script and regenerate.",
         "",
         "Midpoint and window power against VOC",
         "=====================================",
         "",
-        "The whole front end runs from reset with the TEG alone (the ``system_alone`` bench), and the",
-        "figures come from its 2 ms tracking window. Each corner runs at its own store voltage over",
-        "VOC from 2.4 to 3.3 V, and at both ends of the store range with VOC at 2.4 and 3.3 V. With",
-        "VOC/2 below the store the switch cannot deliver, and the source is parked.",
-        "",
-        f"The figures come from {made}, with the sample-and-hold and the enable comparators extracted",
-        "from their layouts and every other block schematic with estimated wire loads.",
-        "",
     ]
+    for paragraph in paragraphs:
+        lines += textwrap.wrap(paragraph, width=100) + [""]
     lines += HEADER + rows(runs)
-    lines += [
-        "",
-        "Store above its range",
-        "---------------------",
-        "",
-        f"The ``system`` bench, with the PEG at 2.6 V beside the TEG, is started with the store at {HIGH_STORE} V,",
-        "above the range that the system load must hold. The front end has no store-high stop, so the",
-        "switch keeps charging the store while the TEG is tracked.",
-        "",
-    ]
+    lines += ["", "Store above its range", "---------------------", ""]
+    lines += textwrap.wrap(
+        f"The ``system`` bench, with the PEG at 2.6 V beside the TEG, is started with the store at {HIGH_STORE} V, "
+        "above the range that the system load must hold. The front end has no store-high stop, so the switch "
+        "keeps charging the store while the TEG is tracked.", width=100) + [""]
     lines += HEADER + rows(high)
     return "\n".join(lines) + "\n"
 
 
-def simulate(jobs):
-    sweep = ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(CORNERS), "--samples", "0", "-j", str(jobs)]
-    vocs = ",".join(f"{voc:g}" for voc in VOCS)
-    store_vocs = ",".join(f"{voc:g}" for voc in STORE_VOCS)
-    stores = ",".join(f"{store:g}" for store in STORES)
-    # both calls write into one tree, so the second goes to its own folder and is merged when read
-    subprocess.run(sweep + ["--at", f"teg_voc={vocs}", "--out", OUT], cwd=ROOT, check=False)
-    subprocess.run(sweep + ["--at", f"vdd={stores}", "--at", f"teg_voc={store_vocs}", "--out", OUT + "_store"],
-                   cwd=ROOT, check=False)
-    subprocess.run(["signoff", "sim", CONFIG, "system", "--corner", "tt", "--samples", "0", "--at",
-                    f"vdd={HIGH_STORE}", "--out", OUT + "_high"], cwd=ROOT, check=False)
+def simulate(root, case):
+    name = case_name(*case)
+    bench, corner, settings = case
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(root / OUT / name)]
+    for setting, value in settings:
+        command += ["--at", f"{setting}={value:g}"]
+    started = time.monotonic()
+    result = subprocess.run(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (root / OUT / f"{name}.out").write_text(result.stdout)
+    return f"{name}: exit {result.returncode}, {time.monotonic() - started:.0f} s"
+
+
+def finished(root, case):
+    """A run already made: its signoff output is kept and its log reached an end, a stop or a time-out."""
+    name = case_name(*case)
+    record = root / OUT / f"{name}.out"
+    logs = list((root / OUT / name).glob("spec/*/*/run.log"))
+    if not record.exists() or len(logs) != 1:
+        return False
+    run = read_run(logs[0].read_text(errors="replace"), record.read_text(errors="replace"))
+    return run["ended"] or bool(run["stops"]) or bool(run["timeout"])
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=3, help="runs at a time, one ngspice process each")
     parser.add_argument("--collect", action="store_true", help="write the page from runs already made")
+    parser.add_argument("--resume", action="store_true", help="keep the runs already made and run the rest")
     arguments = parser.parse_args()
+    if arguments.jobs < 1:
+        raise ValueError("--jobs must be at least 1")
     if not arguments.collect:
-        simulate(arguments.jobs)
+        (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+        command = "python3 tools/midpoint.py --resume" if arguments.resume else "make midpoint_sweep"
+        # the page names every session that made its runs, each with the tree as it was at its start
+        record = ROOT / OUT / RECORD
+        earlier = record.read_text() if arguments.resume and record.exists() else ""
+        record.write_text(earlier + made(command, INPUTS) + "\n")
+        queue = [case for case in cases() if not (arguments.resume and finished(ROOT, case))]
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            for line in pool.map(lambda case: simulate(ROOT, case), queue):
+                print(line, flush=True)
     runs = collect(ROOT / OUT)
-    for key, run in collect(ROOT / (OUT + "_store")).items():
-        runs.setdefault(key, run)
-    high = collect(ROOT / (OUT + "_high"), "system")
-    (ROOT / PAGE).write_text(page(runs, high, made("make midpoint_sweep")))
-    stopped = [key for key, run in list(runs.items()) + list(high.items()) if not run["ended"]]
-    print(f"{len(runs) + len(high)} runs, {len(stopped)} did not reach their end; table in {PAGE}")
+    alone, high = runs.get(BENCH, {}), runs.get("system", {})
+    sessions = (ROOT / OUT / RECORD).read_text().splitlines()
+    (ROOT / PAGE).write_text(page(alone, high, " and ".join(sessions)))
+    stopped = [key for key, run in list(alone.items()) + list(high.items()) if not run["ended"]]
+    print(f"{len(alone) + len(high)} runs, {len(stopped)} did not reach their end; table in {PAGE}")
     return 1 if stopped else 0
 
 

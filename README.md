@@ -99,5 +99,6 @@ row on the block alone, and every whole-circuit bench simulates both from their 
 
 Sweeps too long for the test command are make targets that write their results into `doc/`:
 `make peg_phase` (the PEG phase against the open interval), `make midpoint_sweep` (window power and
-midpoint against VOC and the store range) and `make crossings` (the benches at crossed corners).
-`JOBS=N` sets how many runs of the first two go at once.
+midpoint against VOC and the store range), `make crossings` (the benches at crossed corners) and
+`make rect_levels` (the rectifier alone with `rect` held at 1.20 to 1.65 V, at `CORNER`).
+`JOBS=N` sets how many runs of the first two and the last go at once.
