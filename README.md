@@ -39,7 +39,7 @@ through d_cosim and Icarus Verilog. The datasheet is `doc/datasheet.rst`, the de
 ## Results
 
 All figures come from one `signoff run signoff/gabtep.toml` of 2026-12-23, made by `.ci/run` on a
-clean clone of commit 689aa41. The sample-and-hold and the enable comparators are simulated from
+clean clone of commit 9930d45. The sample-and-hold and the enable comparators are simulated from
 their layouts' capacitance extraction ("core extracted"), and every other block is schematic with
 estimated wire loads. No figure comes from the model, which is not built. Each whole-circuit figure
 is a run from reset with the sequencer in Icarus through d_cosim.
@@ -50,17 +50,21 @@ is a run from reset with the sequencer in Icarus through d_cosim.
 | source choice, PEG at 2.6 V | 1 | 1 | 1 | 1 | core extracted |
 | control power from the store | < 6 uW | 1.00 uW | | | core extracted |
 | TEG window power, PEG absent | >= 95 % | 99.81 % | 99.77 % | 99.87 % | core extracted |
-| PEG harvest while tracked, of C VOC^2 f | >= 85 % | run stopped at 9.67 ms | 89.78 %, one half-cycle with no turn-on | 94.99 % | core extracted |
-| rectifier into 1.5 V, of C VOC^2 f | >= 85 % | 99.60 % | 99.77 % | 99.39 % | schematic |
-| rectified node after ten cycles, of VOC | >= 90 % | 97.39 % | 98.73 % | 95.19 % | schematic |
+| PEG harvest while tracked, of C VOC^2 f | >= 85 % | 93.59 % | 97.98 % | 96.93 % | core extracted |
+| diode turn-ons per half-cycle, PEG tracked | 1 | 1 | 1 | 1 | core extracted |
+| PEG phase, first decision at the worst phase | 100 % | 100 % | | | core extracted |
+| PEG phase, select margin at the worst phase | >= 5.6 mV | 4.82 mV | | | core extracted |
+| PEG phase, rect load while the rectifier idles | <= 1 uA | 1.28 uA | | | core extracted |
+| rectifier into 1.5 V, of C VOC^2 f | >= 85 % | 99.60 % | 99.76 % | 99.39 % | schematic |
+| rectified node after ten cycles, of VOC | >= 90 % | 97.35 % | 98.71 % | 95.13 % | schematic |
 | diode turn-ons in any half-cycle, rectifier benches | 1 | 1 | 1 | 1 | schematic |
 | source selection, 100 mV apart | 100 % | 100 % | 100 % | 100 % | schematic |
 | source selection, 30 mismatch samples | 100 % | | | sample 30 stopped | schematic |
 | hold droop over 204.8 ms | < 1 % | | | 0.012 % | core extracted |
 | enable comparator delay, 10 mV overdrive | <= 1 us tt, 1.5 us | 0.43 us | 0.44 us | 0.56 us | extracted |
 | untrimmed midpoint error | reported | 2.03 % | 1.99 % | 1.73 % | core extracted |
-| trimmed midpoint error, 3.0 and 3.3 V | <= 3 % | 0.45 % | 0.70 % | 0.14 % | core extracted |
-| trimmed midpoint error, 10 mismatch samples | <= 3 % | 0.97 % | | | core extracted |
+| trimmed midpoint error, 3.0 and 3.3 V | <= 3 % | 0.45 % | 0.70 % | 0.21 % | core extracted |
+| trimmed midpoint error, 10 mismatch samples | <= 3 % | 0.66 % | | | core extracted |
 | first closure after reset, TEG 2.4 V | <= 8 ms | | 6.35 ms | | core extracted |
 | threshold buffer phase margin | >= 60 deg | 79.82 deg | 83.19 deg | 72.05 deg | schematic |
 | rail selector rebound after a load step | <= 25 % | 0 % | 0 % | 0 % | schematic |
@@ -68,9 +72,9 @@ is a run from reset with the sequencer in Icarus through d_cosim.
 
 Mismatch figures give the worst sample; the rectifier's turn-on rows also held over 10 mismatch
 samples. The select bench's fast mismatch sample 30 stops with "timestep too small" at the strobe
-edge inside the PEG divider, and the whole-circuit PEG run stops at the typical corner, so those rows
-are open. The run took 34 minutes on 8 cores. Rows that are not met, and parts not yet built, are
-listed in `signoff/pending`, which the test command prints.
+edge inside the PEG divider, so that row is open, and the PEG phase margin and idle load miss their
+limits. The run took 50 minutes on 8 cores, over the 30 minutes aimed at. Rows that are not met,
+and parts not yet built, are listed in `signoff/pending`, which the test command prints.
 
 ## Tools
 
