@@ -34,7 +34,7 @@ doc/img/%.png: build/layout/%.gds tools/layout_png.py
 	mkdir -p doc/img
 	$(PYTHON_EXE) tools/layout_png.py $< $@
 
-system: rtl
+system: rtl layout
 	signoff sim signoff/gabtep.toml system --corner $(CORNER)
 
 peg_phase: rtl layout

@@ -36,8 +36,7 @@ vpeak peak_current 0 {6.2832*80*0.2u*peg_voc}
 * Reset starts the first open interval at once, so the run pauses at its strobe and continues
 * only until the decision has reached sel.
 * The run starts from an operating point with the stated nodes held, not from uic. Under uic
-* the latch nodes share charge with the uncharged gate capacitance around them, and latch A
-* read spent 100 ns in.
+* no diode conducted in the interval with the PEG higher from 105 deg on.
 stop when v(xdut.strobe) gt 0.6
 tran 10n 16m 0 2u
 let run_end = time[length(time)-1] + 200u
