@@ -2,8 +2,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 JOBS ?= 8
+FLOW_CORES ?= 2
 
-.PHONY: all rtl layout layout_png system peg_phase midpoint_sweep crossings rect_levels test clean
+.PHONY: all rtl layout layout_png system logic flow peg_phase midpoint_sweep crossings rect_levels test clean
 
 all: rtl layout
 
@@ -36,6 +37,12 @@ doc/img/%.png: build/layout/%.gds tools/layout_png.py
 
 system: rtl layout
 	signoff sim signoff/gabtep.toml system --corner $(CORNER)
+
+logic:
+	python3 tools/logic.py
+
+flow:
+	NUM_CORES=$(FLOW_CORES) python3 tools/flow.py
 
 peg_phase: rtl layout
 	signoff sim sweeps/peg_phase.toml peg_phase --corner tt --samples 0 -D jobs=$(JOBS)

@@ -79,7 +79,8 @@ and parts not yet built, are listed in `signoff/pending`, which the test command
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Python 3, GNU make, the IHP SG13G2
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The layout pictures need
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The sequencer's flow needs
+Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under `$FLOW_HOME`. The layout pictures need
 KLayout's Python module. Only a run of `signoff` whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list.
 
@@ -94,6 +95,14 @@ Run the tests (the project's unit tests, then `signoff run` on every configurati
     make test
 
 `make system CORNER=slow` runs the same bench at another locked corner.
+
+`make logic` runs the sequencer's self-checking bench and its reset test in Icarus
+(`benches/logic`). The bench compares every output with a reference model of the sequencer
+four times a cycle, over random `cmp`, `en` and `peak` from a fixed seed, and the reset test
+counts unknown outputs through and after reset with the inputs that may be unknown left at x.
+`make flow` takes the sequencer through the kit's stock OpenROAD flow (`flow/config.mk`) into
+`build/flow`, then times the routed block in OpenSTA one Liberty corner at a time with a 5 %
+derate. Both are the command benches `logic` and `flow`.
 
 The sample-and-hold and the enable comparator are drawn by `layout/sample_hold.tcl` and
 `layout/enable_comparator.tcl`. `make layout` writes their GDS under `build/layout`, and
