@@ -42,6 +42,7 @@ xload loaded switch 0 0 sg13_hv_nmos w=20u l=0.45u
 .save v(tap8) v(hold) v(xhold.first) v(teg) v(vhigh) v(sample2)
 .control
 tran 10n 237m 0 100u uic
+wrdata hold_wave.txt v(hold) v(sample2)
 
 * the second sample starts a whole period of hold, the third ends it
 meas tran second_end when v(sample2)=0.5 fall=2
