@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all rtl layout layout_png system peg_phase midpoint_sweep crossings rect_levels test clean
+.PHONY: all rtl layout layout_png system peg_phase midpoint_sweep crossings rect_levels hold_curve datasheet_plots test clean
 
 all: rtl layout
 
@@ -49,6 +49,14 @@ rect_levels:
 
 crossings: rtl
 	python3 tools/crossings.py
+
+hold_curve: rtl layout
+	signoff sim signoff/gabtep.toml hold --corner fast
+	python3 tools/hold_curve.py
+
+# matplotlib comes from pip for python3, not from the EDA tools' python
+datasheet_plots:
+	python3 tools/datasheet_plots.py
 
 test: rtl layout
 	python3 -m unittest discover -s tests -v

@@ -80,7 +80,8 @@ and parts not yet built, are listed in `signoff/pending`, which the test command
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, Python 3, GNU make, the IHP SG13G2
 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The layout pictures need
-KLayout's Python module. Only a run of `signoff` whose last
+KLayout's Python module, and the datasheet's curves need matplotlib for `python3`
+(`python3 -m pip install matplotlib`). Only a run of `signoff` whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list.
 
 ## Use
@@ -103,6 +104,8 @@ row on the block alone, and every whole-circuit bench simulates both from their 
 
 Sweeps too long for the test command are make targets that write their results into `doc/`:
 `make peg_phase` (the PEG phase against the open interval), `make midpoint_sweep` (window power and
-midpoint against VOC and the store range), `make crossings` (the benches at crossed corners) and
-`make rect_levels` (the rectifier alone with `rect` held at 1.20 to 1.65 V, at `CORNER`).
-`JOBS=N` sets how many runs of the first two and the last go at once.
+midpoint against VOC and the store range), `make crossings` (the benches at crossed corners),
+`make rect_levels` (the rectifier alone with `rect` held at 1.20 to 1.65 V, at `CORNER`) and
+`make hold_curve` (the held level over the hold at the fast corner, into `doc/records`). `JOBS=N`
+sets how many runs of the first two and of `rect_levels` go at once. `make datasheet_plots` draws
+the datasheet's curves in `doc/img` from the records in `doc/records`.
