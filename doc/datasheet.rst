@@ -177,8 +177,9 @@ corner on commit 6b1d575. Its circuits and the decks of those benches are those 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
 1.3 V, 70 C, best-case passives). The origin "core extracted" means that the sample-and-hold and the
 enable comparators are simulated from their layouts' capacitance extraction and every other block
-from its schematic with estimated wire loads. "Schematic" means that the bench contains no drawn
-block. Each whole-circuit figure comes from a run from reset with the sequencer in Icarus. Mismatch
+from its schematic with estimated wire loads. "Extracted" marks the enable comparator's own bench,
+where that comparator is simulated from its extraction. "Schematic" means that the bench contains no
+drawn block. Each whole-circuit figure comes from a run from reset with the sequencer in Icarus. Mismatch
 rows give the worst sample. A blank cell is a corner that the row does not name. Stretch rows gate
 nothing.
 
