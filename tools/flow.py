@@ -113,8 +113,9 @@ def main():
 
     # stock flow, synthesis to the filled and routed block
     cores = os.environ.get("NUM_CORES", "2")
+    # Yosys's abc hangs with TERM unset and a long TMPDIR, so it gets a short one.
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
-         f"NUM_CORES={cores}", "finish"], work / "make.log")
+         f"NUM_CORES={cores}", "finish"], work / "make.log", dict(os.environ, TMPDIR="/tmp"))
 
     tail = Path(PLATFORM, DESIGN, "base")
     results = work / "results" / tail
