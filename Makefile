@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 JOBS ?= 8
 
-.PHONY: all rtl layout layout_png system peg_phase midpoint_sweep crossings rect_levels test clean
+.PHONY: all rtl layout layout_png system peg_phase midpoint_sweep crossings rect_levels model model_records test clean
 
 all: rtl layout
 
@@ -46,6 +46,13 @@ midpoint_sweep: rtl layout
 rect_levels:
 	signoff sim sweeps/rect_levels.toml rect_levels --corner $(CORNER) -j $(JOBS) \
 		--at level=$(shell seq -s, 1.20 0.01 1.65) --out build/signoff/rect_levels_$(CORNER)
+
+model: rtl layout
+	signoff sim signoff/gabtep.toml model --corner $(CORNER)
+
+model_records: rtl layout
+	signoff sim sweeps/model_records.toml model --corner tt,slow,fast -j $(JOBS) --out build/signoff/model_records
+	python3 tools/records.py build/signoff/model_records
 
 crossings: rtl
 	python3 tools/crossings.py
