@@ -50,8 +50,10 @@ rect_levels:
 model: rtl layout
 	signoff sim signoff/gabtep.toml model --corner $(CORNER)
 
+# signoff sim exits non-zero because the records mode prints no row figures, so its status is
+# left aside and the join fails when a corner wrote no tables
 model_records: rtl layout
-	signoff sim sweeps/model_records.toml model --corner tt,slow,fast -j $(JOBS) --out build/signoff/model_records
+	-signoff sim sweeps/model_records.toml model --corner tt,slow,fast -j $(JOBS) --out build/signoff/model_records
 	python3 tools/records.py build/signoff/model_records
 
 crossings: rtl

@@ -36,8 +36,8 @@ meas tran command_on when v(sw)=$half rise=1
 meas tran command_off when v(sw)=$half fall=1
 let teg_half_low = teg_low/2
 let teg_half_high = teg_high/2
-meas tran teg_on when i(vteg)=$&teg_half_low rise=1
-meas tran teg_off when i(vteg)=$&teg_half_high fall=1
+meas tran teg_on when i(vteg)=$&teg_half_low rise=1 td=90u
+meas tran teg_off when i(vteg)=$&teg_half_high fall=1 td=190u
 let close_delay_us = 1e6*(teg_on - command_on)
 let open_delay_us = 1e6*(teg_off - command_off)
 let teg_ron_kohm = teg_ron/1000

@@ -60,7 +60,7 @@ def voc_sweep(corner, circuit, store):
         segments, starts, window_from = model_bench.steady_run(circuit, store, voc)
         window_to = window_from + model_bench.WINDOW_TO - model_bench.WINDOW_FROM
         is_parked = parked(circuit, voc, store)
-        if is_parked:
+        if len(measure.closures(segments, window_from, window_to)) < 2:
             # a parked source has no switching cycles, so its mean is taken over the window
             midpoint = measure.mean_error_pct(segments, voc, window_from, window_to)
         else:
