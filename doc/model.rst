@@ -60,6 +60,11 @@ is C VOC^2 f at Vr = VOC/2 with no drop. The drop is not simulated in the model 
 take it as the drop that gives the harvest of a one-cycle rectifier run into 1.5 V at 3.0 V
 (``benches/model_rectifier.sp``). The PEG path is integrated in fixed steps of 12.5 us.
 
+The PEG records read up to about 4% above C VOC^2 f. When the switch pulls ``rect`` down while a
+diode conducts, the clamped PEG capacitance is discharged with it, so the next half-cycle needs a
+smaller swing before its diode conducts. The model's switch and drop are ideal, so it gives this
+gain in full, and the rows on the PEG path are held by the transistor benches.
+
 Parameters
 ----------
 
@@ -90,6 +95,9 @@ corner's models, with the sample-and-hold and the enable comparator extracted.
    * - hold gain and shift, droop, buffer gains
      - ``model_hold.sp``
      - hold and buffer at /8 levels of 0.30 and 0.4125 V, 20 ms of hold
+
+The trim step reads 0.86% at the typical corner, 0.75% at the slow corner and 3.0% at the fast
+corner. The fast figure is not understood yet, and the step does not enter the model at code 8.
 
 The droop over 20 ms is a fraction of a microvolt, which is near the transient solver's own
 resolution, so the droop parameter is an upper estimate. The ``hold`` bench gives the droop over a
