@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 8
 FLOW_CORES ?= 2
 
-.PHONY: all rtl layout layout_png system logic flow peg_phase midpoint_sweep crossings rect_levels hold_curve datasheet_plots test clean
+.PHONY: all rtl layout layout_png system logic flow model model_records peg_phase midpoint_sweep crossings rect_levels hold_curve datasheet_plots test clean
 
 all: rtl layout
 
@@ -53,6 +53,15 @@ midpoint_sweep: rtl layout
 rect_levels:
 	signoff sim sweeps/rect_levels.toml rect_levels --corner $(CORNER) -j $(JOBS) \
 		--at level=$(shell seq -s, 1.20 0.01 1.65) --out build/signoff/rect_levels_$(CORNER)
+
+model: rtl layout
+	signoff sim signoff/gabtep.toml model --corner $(CORNER)
+
+# signoff sim exits non-zero because the records mode prints no row figures, so its status is
+# left aside and the join fails when a corner wrote no tables
+model_records: rtl layout
+	-signoff sim sweeps/model_records.toml model --corner tt,slow,fast -j $(JOBS) --out build/signoff/model_records
+	python3 tools/records.py build/signoff/model_records
 
 crossings: rtl
 	python3 tools/crossings.py

@@ -19,15 +19,15 @@ from them, and stops with an error when a record is missing or cannot be read.
    * - ``voc_sweep.csv``
      - ``corner``, ``voc_v``, ``midpoint_error_pct``, ``window_power_pct``, ``period_power_pct``,
        ``parked``
-     - the model's make target
+     - ``make model_records`` (``tools/records.py``)
      - model
    * - ``peg_amplitude.csv``
      - ``corner``, ``peg_voc_v``, ``rect_power_uw``, ``efficiency_pct``
-     - the model's make target
+     - ``make model_records`` (``tools/records.py``)
      - model
    * - ``store_charging.csv``
      - ``corner``, ``time_s``, ``store_v``
-     - the model's make target
+     - ``make model_records`` (``tools/records.py``)
      - model
 
 Lines that begin with ``#`` are comments. The first line of ``hold_droop.csv`` names its generator,
@@ -45,4 +45,11 @@ the deck computes ``droop_pct``.
 
 The committed record comes from the two steps of ``make hold_curve``, run on 2026-12-24 on the tree
 of commit 6b1d575 (321 s of wall time for the simulation).
-The model's records are not yet in this folder.
+
+Model records
+-------------
+
+``make model_records`` runs the model bench in its records mode at the typical, slow and fast
+corners and writes the three model tables with ``model_records.rst``, which names the run and the
+condition of each table. The model itself is described in the datasheet's companion page on the
+tracker model.
