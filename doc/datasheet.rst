@@ -562,29 +562,34 @@ comparator in their own configurations (``signoff/sample_hold.toml``,
 Curves
 ------
 
-The model's curves are drawn by ``make datasheet_plots`` from the records that the model writes in
-``doc/records``. Those records are not yet made on this commit, so the first four figures below are
-not yet drawn.
+The curves are drawn by ``make datasheet_plots`` from the records in ``doc/records``. The model's
+records come from ``make model_records``, which simulates the model's block parameters at each
+corner and runs the model over seconds, and ``doc/records/model_records.rst`` names the run that
+made them.
 
 .. figure:: img/midpoint_voc.png
 
    TEG window power and midpoint error against VOC. The lines are the model at each corner, with its
    parked points open. The crosses are the transistor runs of the recorded midpoint sweep (``make
    midpoint_sweep`` on commit dbf1f0f, core extracted) that reached their end with the TEG connected.
-   Not yet drawn.
+   In the parked region the model's midpoint follows the switch and the store, not the trim.
 
 .. figure:: img/period_power.png
 
    TEG power averaged over whole sample periods, including the open interval, against VOC (model).
-   Not yet drawn.
+   The charge that the TEG puts into its own 47 nF during the open interval is counted, because the
+   switch passes it to the store when tracking resumes.
 
 .. figure:: img/peg_amplitude.png
 
-   Rectifier output and its share of C VOC^2 f against PEG amplitude (model). Not yet drawn.
+   Rectifier output and its share of C VOC^2 f against PEG amplitude (model). The model's PEG
+   switch is ideal and its rectifier a fixed drop, so it reads up to 4 % above C VOC^2 f and scatters
+   by several points between neighbouring amplitudes. The PEG rows are held by the transistor benches.
 
 .. figure:: img/store_charging.png
 
-   The 47 uF store charging from the tracked source (model). Not yet drawn.
+   The 47 uF store charging from 1.1 V from a 3.0 V TEG, loaded by 17 kOhm and the control current
+   (model). The steps are the open intervals.
 
 .. figure:: img/hold_droop.png
 
