@@ -105,6 +105,12 @@ counts unknown outputs through and after reset with the inputs that may be unkno
 `build/flow`, then times the routed block in OpenSTA one Liberty corner at a time with a 5 %
 derate. Both are the command benches `logic` and `flow`.
 
+The tracker model (`model/`, described in `doc/model.rst`) is run by the command bench `model`
+(`make model CORNER=...`). It simulates the blocks at the corner for the model's parameters, runs
+the model over whole sample periods, and simulates the whole circuit over the same 2 ms tracking
+window to compare the two. `make model_records` runs the model over seconds at each corner (VOC
+sweep, PEG amplitude sweep, store charging) and writes the tables into `doc/records`.
+
 The sample-and-hold and the enable comparator are drawn by `layout/sample_hold.tcl` and
 `layout/enable_comparator.tcl`. `make layout` writes their GDS under `build/layout`, and
 `make layout_png` redraws the pictures in `doc/img`. Each drawn block has a configuration of its
