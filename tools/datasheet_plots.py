@@ -185,19 +185,27 @@ def plot_midpoint(pyplot, sweep, transistor_runs, path):
     pyplot.close(fig)
 
 
-def plot_period_power(pyplot, sweep, path):
+def plot_by_corner(pyplot, rows, x_name, y_name, labels, path):
+    """One model line a corner on a single axis; labels are x, y and the title."""
     fig, (axis,) = figure(pyplot)
-    groups = by_corner(sweep, "voc_v")
+    groups = by_corner(rows, x_name)
     for corner, group in groups.items():
-        axis.plot([row["voc_v"] for row in group], [row["period_power_pct"] for row in group],
+        axis.plot([row[x_name] for row in group], [row[y_name] for row in group],
                   color=corner_color(corner, list(groups)), label=f"{corner}, model")
-    axis.set_xlabel("TEG open-circuit voltage (V)")
-    axis.set_ylabel("period power (%)")
-    axis.set_title("TEG power over whole sample periods, of VOC^2/4R")
+    x_label, y_label, title = labels
+    axis.set_xlabel(x_label)
+    axis.set_ylabel(y_label)
+    axis.set_title(title)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     save(fig, path)
     pyplot.close(fig)
+
+
+def plot_period_power(pyplot, sweep, path):
+    plot_by_corner(pyplot, sweep, "voc_v", "period_power_pct",
+                   ("TEG open-circuit voltage (V)", "period power (%)",
+                    "TEG power over whole sample periods, of VOC^2/4R"), path)
 
 
 def plot_peg_amplitude(pyplot, rows, path):
@@ -220,18 +228,8 @@ def plot_peg_amplitude(pyplot, rows, path):
 
 
 def plot_store_charging(pyplot, rows, path):
-    fig, (axis,) = figure(pyplot)
-    groups = by_corner(rows, "time_s")
-    for corner, group in groups.items():
-        axis.plot([row["time_s"] for row in group], [row["store_v"] for row in group],
-                  color=corner_color(corner, list(groups)), label=f"{corner}, model")
-    axis.set_xlabel("time (s)")
-    axis.set_ylabel("store (V)")
-    axis.set_title("47 uF store charging from the tracked source")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    save(fig, path)
-    pyplot.close(fig)
+    plot_by_corner(pyplot, rows, "time_s", "store_v",
+                   ("time (s)", "store (V)", "47 uF store charging from the tracked source"), path)
 
 
 def plot_hold_droop(pyplot, rows, path):
