@@ -269,3 +269,14 @@ This is why ``startup`` stops at the slow_cold crossing and does not finish at f
 ff_wcs, and why 7 of the 8 parked cases of the midpoint sweep fail. The power switch is not mended
 yet. Hysteresis on the reverse flag, a detector threshold clear of the parked drop, and a held well
 are the candidates.
+
+Trim step read through the mux
+------------------------------
+
+The model bench first took the trim step as the /8 tap at code 9 of a bare string over the /8 tap
+at code 8 seen through the source mux. At 70 C and the fast corner it read 3.0 % against 0.86 % at
+typical and 0.75 % at slow. A 2 ms run showed that the taps had settled, and the difference came
+from the mux's open PEG gates, which leak enough at 70 C to pull the loaded /8 tap about 2 % low.
+The step is now taken between two bare strings and reads 0.75 % at every corner. The leakage itself
+moves the /8 over /4 ratio by only 0.6 %, because it loads both taps alike.
+

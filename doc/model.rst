@@ -79,7 +79,7 @@ corner's models, with the sample-and-hold and the enable comparator extracted.
      - Condition
    * - k4, r, trim step
      - ``model_divider.sp``
-     - TEG divider through the source mux at 3.0 V, codes 8 and 9
+     - TEG divider at 3.0 V, through the source mux at code 8, and alone at codes 8 and 9
    * - comparator offset, noise
      - ``model_comparator.sp``
      - DC sweep and ``.noise`` at a common mode of 0.375 V
@@ -96,8 +96,12 @@ corner's models, with the sample-and-hold and the enable comparator extracted.
      - ``model_hold.sp``
      - hold and buffer at /8 levels of 0.30 and 0.4125 V, 20 ms of hold
 
-The trim step reads 0.86% at the typical corner, 0.75% at the slow corner and 3.0% at the fast
-corner. The fast figure is not understood yet, and the step does not enter the model at code 8.
+k4 and r are read through the source mux, whose open PEG gates load the TEG's taps. At 70 C and
+the fast corner that leakage pulls the /4 tap to 0.2460 of the source (0.2498 at typical, 0.2500 at
+slow) and the /8 tap by about 2 %, while r moves only to 0.4972, because both taps are loaded alike.
+The trim step is taken between two strings without the mux, so the leakage does not enter it. It
+reads 0.750 % at typical, 0.748 % at slow and 0.753 % at fast (the divider deck alone, run with
+ngspice on the headers of the model bench's runs). The step does not enter the model at code 8.
 
 The droop over 20 ms is a fraction of a microvolt, which is near the transient solver's own
 resolution, so the droop parameter is an upper estimate. The ``hold`` bench gives the droop over a
