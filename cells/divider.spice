@@ -1,7 +1,8 @@
 .subckt divider src tap4 tap8 trim0 trim1 trim2 trim3 vhigh vdd vss
 * string of 375 kohm units
 xr0 vss a vss rhigh w=2u l=529.3u $ unit, 2 um wide for matching
-xr1 a t0 vss rhigh w=2u l=465.77u $ 0.88 unit, tap t0 at 0.94 of /8
+* The taps sit 2 % above /8, because the loop's untrimmed midpoint at code 8 read 2 % low.
+xr1 a t0 vss rhigh w=2u l=486.94u $ 0.92 unit, tap t0 at 0.96 of /8
 xs0 t0 t1 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
 xs1 t1 t2 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
 xs2 t2 t3 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
@@ -17,7 +18,7 @@ xs11 t11 t12 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
 xs12 t12 t13 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
 xs13 t13 t14 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
 xs14 t14 t15 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xr2 t15 b vss rhigh w=2u l=473.71u $ 0.895 unit, b at 3 units
+xr2 t15 b vss rhigh w=2u l=452.54u $ 0.855 unit, b at 3 units
 xr3 b tap4 vss rhigh w=2u l=529.3u $ unit
 xu0 tap4 u0 vss rhigh w=2u l=529.3u $ unit
 xu1 u0 u1 vss rhigh w=2u l=529.3u $ unit

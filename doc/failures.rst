@@ -280,3 +280,15 @@ from the mux's open PEG gates, which leak enough at 70 C to pull the loaded /8 t
 The step is now taken between two bare strings and reads 0.75 % at every corner. The leakage itself
 moves the /8 over /4 ratio by only 0.6 %, because it loads both taps alike.
 
+
+Untrimmed midpoint off centre
+-----------------------------
+
+With the /8 taps placed for an exact eighth at code 8, the tracked midpoint at that code read 2.03 %
+low at the typical corner, 1.99 % slow and 1.73 % fast (``trim``, CI run of 9930d45), and down to
+3.7 % low under mismatch. The trim search then chose codes 9 to 13, and a sample beyond the ten drawn
+could run out of range. The offsets of the hold, the buffer and the enable comparators all pull the
+same way, so the taps now sit 2 % above /8 (the lower end of the string is 0.92 unit, the upper end
+0.855 unit, with the string's total unchanged) and code 8 lies near the middle of the loop's spread.
+The project's row ``trim_headroom`` holds at least two steps to either end over the ten mismatch
+samples.

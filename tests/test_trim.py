@@ -22,6 +22,22 @@ class TrimCode(unittest.TestCase):
         self.assertEqual(trim.trim_code(20.0), 0)
 
 
+class Headroom(unittest.TestCase):
+    def test_nearer_end(self):
+        self.assertEqual(trim.headroom(11), 4)
+        self.assertEqual(trim.headroom(3), 3)
+
+    def test_ends_leave_none(self):
+        self.assertEqual(trim.headroom(0), 0)
+        self.assertEqual(trim.headroom(15), 0)
+
+    def test_out_of_range_fails(self):
+        with self.assertRaises(ValueError):
+            trim.headroom(16)
+        with self.assertRaises(ValueError):
+            trim.headroom(-1)
+
+
 class WorstError(unittest.TestCase):
     def test_either_order(self):
         self.assertEqual(trim.worst_error([0.4, -1.2]), 1.2)

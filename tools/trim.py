@@ -38,6 +38,13 @@ def trim_code(untrimmed_error_pct):
     return max(0, min(15, NOMINAL_CODE + steps))
 
 
+def headroom(code):
+    """Steps left before the code reaches either end of its range."""
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} is out of range")
+    return min(code, 15 - code)
+
+
 def worst_error(values):
     if not values:
         raise ValueError("no midpoint figures")
@@ -181,6 +188,7 @@ def main():
     print(f"untrimmed_error_pct = {abs(untrimmed):.4f}")
     print(f"untrimmed_signed_pct = {untrimmed:.4f}")
     print(f"trim_code = {code}")
+    print(f"trim_headroom_steps = {headroom(code)}")
     print(f"trimmed_error_pct = {worst_error(trimmed):.4f}")
     for voc, value in zip(VOC_LEVELS, trimmed):
         print(f"trimmed_signed_{int(round(voc * 10))}_pct = {value:.4f}")
