@@ -167,12 +167,13 @@ the store. That is VOC of at least 2.42 V with the store at 1.1 V, 2.63 V at 1.2
 Results
 -------
 
-The table gives every row of the specification's limits and every row that the project adds. Unless
-the run column says otherwise, a figure comes from one ``signoff run signoff/gabtep.toml`` of
-2026-12-23, made by ``.ci/run`` on a clean clone of commit 9930d45 (run "CI 9930d45"), which took
-50 minutes on 8 cores. The buffer settling and rail rows are not in that run's summary, and their
-figures (run "sim 6b1d575") come from ``signoff sim signoff/gabtep.toml BENCH --corner X`` at each
-corner on commit 6b1d575. Its circuits and the decks of those benches are those of 9930d45.
+The table gives every row of the specification's limits and every row that the project adds. Each
+figure comes from one ``signoff run signoff/gabtep.toml`` of 2026-12-24, made by ``.ci/run`` on a
+clean clone of commit e0a0a18 with an empty HOME (run "CI e0a0a18"). It took 90 minutes and 290
+CPU-minutes on 8 cores, with other simulations sharing the machine. The corner cells give the worst
+value at each corner, over the mismatch samples where the row has them, and were filled from the
+run's ``values.csv`` and ``report.json`` by ``tools/results_table.py``. A run cell marked "not met"
+is a row that the sign-off failed, and every such row stands in the pending list.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
 1.3 V, 70 C, best-case passives). The origin "core extracted" means that the sample-and-hold and the
@@ -201,7 +202,7 @@ nothing.
      - 99.77 %
      - 99.86 %
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``teg_window_power_stretch``
      - the same, stretch
      - >= 97 %
@@ -209,7 +210,7 @@ nothing.
      - 99.77 %
      - 99.86 %
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``source_choice``
      - higher source connected, PEG at 2.6 V
      - 1
@@ -217,7 +218,7 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``teg_alone_window_power``
      - TEG window power, PEG absent
      - >= 95 %
@@ -225,7 +226,7 @@ nothing.
      - 99.77 %
      - 99.87 %
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``teg_alone_source_choice``
      - TEG connected, PEG absent
      - 1
@@ -233,31 +234,31 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``teg_period_power``
      - TEG power over whole sample periods, of VOC^2/4R
      - >= 92 %
-     - pending the next CI run
-     - pending the next CI run
-     - pending the next CI run
+     - 97.51 %
+     - 97.49 %
+     - 97.53 %
      - model
-     - not yet run
+     - CI e0a0a18
    * - ``model_agreement``
      - model window power against the transistors'
      - <= 3 %
-     - pending the next CI run
-     - pending the next CI run
-     - pending the next CI run
+     - 0.0685 %
+     - 0.1022 %
+     - 0.0045 %
      - model
-     - not yet run
+     - CI e0a0a18
    * - ``control_power``
      - control power from the store while tracking
      - < 6 uW
-     - 1.00 uW
+     - 1.002 uW
      -
      -
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``peg_harvest``
      - PEG harvest while tracked, of C VOC^2 f
      - >= 85 %
@@ -265,7 +266,7 @@ nothing.
      -
      -
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``peg_harvest_every_corner``
      - the same at every corner
      - >= 85 %
@@ -273,7 +274,7 @@ nothing.
      - 97.98 %
      - 96.93 %
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``peg_source_choice``
      - PEG connected and TEG never, PEG higher
      - 1
@@ -281,7 +282,7 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``peg_turn_ons``
      - diode turn-ons in any half-cycle, PEG tracked
      - <= 1
@@ -289,7 +290,7 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``peg_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle, PEG tracked
      - >= 1
@@ -297,7 +298,7 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``peg_phase``
      - first decision correct at the phase of least margin
      - 100 %
@@ -305,31 +306,31 @@ nothing.
      -
      -
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``peg_phase_margin``
      - select margin at that decision
      - >= 5.6 mV
-     - 4.82 mV, not met
+     - 4.824 mV
      -
      -
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18, not met
    * - ``peg_phase_rect_idle_load``
      - load on ``rect`` while the rectifier idles in the interval
      - <= 1 uA
-     - 1.28 uA, not met
+     - 1.275 uA
      -
      -
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18, not met
    * - ``rectifier_efficiency``
      - rectifier into 1.5 V over four cycles, of C VOC^2 f
      - >= 85 %
-     - 99.60 %
+     - 99.6 %
      - 99.76 %
      - 99.39 %
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``rectifier_start``
      - ``rect`` after ten cycles from empty, of VOC
      - >= 90 %
@@ -337,7 +338,7 @@ nothing.
      - 98.71 %
      - 95.13 %
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``rectifier_turn_ons``
      - diode turn-ons in any half-cycle into 1.5 V
      - <= 1
@@ -345,7 +346,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``rectifier_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle into 1.5 V
      - >= 1
@@ -353,7 +354,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``rectifier_turn_ons_mismatch``
      - diode turn-ons in any half-cycle, 10 mismatch samples
      - <= 1
@@ -361,7 +362,7 @@ nothing.
      -
      -
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``rectifier_turn_ons_missed_mismatch``
      - diode turn-ons in the emptiest half-cycle, 10 mismatch samples
      - >= 1
@@ -369,7 +370,7 @@ nothing.
      -
      -
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``rect_start_turn_ons``
      - diode turn-ons in any of the last three half-cycles from empty
      - <= 1
@@ -377,7 +378,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``rect_start_turn_ons_missed``
      - diode turn-ons in the emptiest of those half-cycles
      - >= 1
@@ -385,7 +386,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``source_select``
      - selection correct, sources 100 mV apart
      - 100 %
@@ -393,55 +394,55 @@ nothing.
      - 100 %
      - 100 %
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``source_select_mismatch``
      - the same, 30 mismatch samples at each corner
      - 100 %
      - 100 %
      - 100 %
-     - 100 % of 29, sample 30 stopped, not met
+     - 100 % of 29, sample 30 stopped
      - schematic
-     - CI 9930d45
+     - CI e0a0a18, not every run gave a value
    * - ``hold_droop``
      - hold droop over 204.8 ms
      - < 1 %
      -
      -
-     - 0.012 %
+     - 0.0121 %
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``hold_droop_stretch``
      - the same, stretch
      - < 0.5 %
      -
      -
-     - 0.012 %
+     - 0.0121 %
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``trimmed_midpoint``
      - trimmed midpoint error, 3.0 and 3.3 V
      - <= 3 %
-     - 0.45 %
-     - 0.70 %
-     - 0.21 %
+     - 0.4523 %
+     - 0.6996 %
+     - 0.2088 %
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``trimmed_midpoint_mismatch``
      - the same, 10 mismatch samples
      - <= 3 %
-     - 0.66 %
+     - 0.6612 %
      -
      -
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``untrimmed_midpoint``
      - midpoint error at trim code 8, reported (stretch)
      - <= 3 %
-     - 2.03 %
-     - 1.99 %
-     - 1.73 %
+     - 2.028 %
+     - 1.989 %
+     - 1.729 %
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``startup``
      - first closure after reset, TEG 2.4 V, store 1.1 V
      - <= 8 ms
@@ -449,23 +450,23 @@ nothing.
      - 6.35 ms
      -
      - core extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``enable_delay``
      - enable comparator delay, 10 mV overdrive
      - <= 1.5 us
-     - 0.43 us
-     - 0.44 us
-     - 0.56 us
+     - 0.4261 us
+     - 0.4376 us
+     - 0.5557 us
      - extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``enable_delay_typical``
      - the same at the typical corner
      - <= 1 us
-     - 0.43 us
+     - 0.4261 us
      -
      -
      - extracted
-     - CI 9930d45
+     - CI e0a0a18
    * - ``buffer_stability``
      - threshold buffer phase margin
      - >= 60 deg
@@ -473,23 +474,23 @@ nothing.
      - 83.19 deg
      - 72.05 deg
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``buffer_settling``
      - threshold buffer settling to 1 % after a 10 mV step
      - <= 20 us
-     - 4.94 us
-     - 6.71 us
-     - 7.26 us
+     - 4.938 us
+     - 6.705 us
+     - 7.258 us
      - schematic
-     - sim 6b1d575
+     - CI e0a0a18
    * - ``rail_tracking``
      - ``vhigh`` against the lowest tracked TEG voltage
      - >= -10 mV
-     - -0.84 mV
-     - -0.60 mV
-     - -0.98 mV
+     - -0.841 mV
+     - -0.603 mV
+     - -0.978 mV
      - schematic
-     - sim 6b1d575
+     - CI e0a0a18
    * - ``rail_loop_overshoot``
      - rail selector rebound after a 1 uA load step
      - <= 25 %
@@ -497,7 +498,7 @@ nothing.
      - 0 %
      - 0 %
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``bias_startup``
      - bias settling after the store ramp
      - <= 500 us
@@ -505,47 +506,47 @@ nothing.
      - 97.19 us
      - 73.1 us
      - schematic
-     - CI 9930d45
+     - CI e0a0a18
    * - ``logic_bench``
      - sequencer self-checking bench, failed checks
      - 0
-     - pending the next CI run
+     - 0
      -
      -
      - logic
-     - not yet run
+     - CI e0a0a18
    * - ``logic_reset``
      - sequencer outputs unknown after reset, Icarus
      - 0
-     - pending the next CI run
+     - 0
      -
      -
      - logic
-     - not yet run
+     - CI e0a0a18
    * - ``flow_violations``
      - routing and DRC violations of the OpenROAD flow
      - 0
-     - pending the next CI run
+     - 0
      -
      -
      - flow
-     - not yet run
+     - CI e0a0a18
    * - ``flow_slack_slow``
      - worst slack at the slow Liberty corner, 5 % derate
      - >= 0 ns
-     - pending the next CI run
+     - 0.2946 ns
      -
      -
      - flow
-     - not yet run
+     - CI e0a0a18
    * - ``flow_slack_fast``
      - worst slack at the fast Liberty corner, 5 % derate
      - >= 0 ns
-     - pending the next CI run
+     - 0.1246 ns
      -
      -
      - flow
-     - not yet run
+     - CI e0a0a18
 
 The window power is taken from the current in the TEG's 20 kOhm, as v (VOC - v) / R over a 2 ms
 window, because the TEG's own 47 nF would otherwise enter the figure. The trimmed midpoint is the

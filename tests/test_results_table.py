@@ -35,6 +35,36 @@ def write_values(text):
     return path
 
 
+class Units(unittest.TestCase):
+    def test_unit_follows_the_figure(self):
+        self.assertEqual(results_table.shown(99.8098, "%"), "99.81 %")
+        self.assertEqual(results_table.shown(1.0), "1")
+
+    def test_units_by_row(self):
+        path = write_values("row,where,value,unit,netlist\ngain,tt,61,dB,schematic\nok,tt,1,,schematic\n")
+        self.assertEqual(results_table.read_units(path), {"gain": "dB", "ok": ""})
+
+
+class Verdicts(unittest.TestCase):
+    def test_verdict_marks_the_run_cell(self):
+        values = {"gain": {"tt": [61.0]}, "droop": {"fast": [0.4]}}
+        verdicts = {"gain": "fail", "droop": "pass"}
+        text = results_table.fill(TABLE, values, {"gain": "min", "droop": "max"}, "CI new",
+                                  verdicts=verdicts)
+        self.assertIn("     - CI new, not met\n   * - ``droop``", text)
+        self.assertTrue(text.endswith("     - CI new\n"))
+
+    def test_report_without_spec_fails(self):
+        path = write_values('{"checks": {}}')
+        with self.assertRaises(KeyError):
+            results_table.read_verdicts(path)
+
+    def test_report_with_no_items_fails(self):
+        path = write_values('{"checks": {"spec": {"items": []}}}')
+        with self.assertRaises(ValueError):
+            results_table.read_verdicts(path)
+
+
 class Worst(unittest.TestCase):
     def test_min_row_takes_least_in_either_order(self):
         self.assertEqual(results_table.worst([61.0, 72.5], "min"), 61.0)

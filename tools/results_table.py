@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -55,6 +56,24 @@ def read_values(path):
     return values
 
 
+def read_units(path):
+    """Unit of each row, as the run printed it."""
+    with open(path, newline="") as stream:
+        return {line["row"]: (line.get("unit") or "").strip() for line in csv.DictReader(stream)}
+
+
+def read_verdicts(path):
+    """Sign-off's verdict on each row of the spec check, as its report gives it."""
+    report = json.loads(Path(path).read_text())
+    items = report["checks"]["spec"]["items"]
+    if not items:
+        raise ValueError(f"{path} has no spec items")
+    return {item["name"]: item["status"] for item in items}
+
+
+VERDICT_NOTES = {"pass": "", "fail": ", not met", "error": ", not every run gave a value"}
+
+
 def worst(values, side):
     if not values:
         raise ValueError("no values")
@@ -65,11 +84,11 @@ def worst(values, side):
     raise ValueError(f"unknown side {side}")
 
 
-def shown(value):
-    return f"{value:.4g}"
+def shown(value, unit=""):
+    return f"{value:.4g} {unit}" if unit else f"{value:.4g}"
 
 
-def fill(text, values, sides, run):
+def fill(text, values, sides, run, units=None, verdicts=None):
     """The datasheet with the corner cells and run cell of every measured row replaced."""
     lines = text.splitlines()
     filled = set()
@@ -83,8 +102,10 @@ def fill(text, values, sides, run):
                 raise ValueError(f"row {name} does not have {CELLS_PER_ROW} cells")
             for offset, corner in enumerate(CORNERS, start=3):
                 found = values[name].get(corner)
-                lines[index + offset] = "     -" + (" " + shown(worst(found, sides[name])) if found else "")
-            lines[index + 7] = f"     - {run}"
+                lines[index + offset] = "     -" + (" " + shown(worst(found, sides[name]), (units or {}).get(name, "")) if found else "")
+            # stretch rows are notes in the report, not items, and gate nothing
+            note = VERDICT_NOTES[verdicts.get(name, "pass")] if verdicts is not None else ""
+            lines[index + 7] = f"     - {run}{note}"
             filled.add(name)
             index += CELLS_PER_ROW
         else:
@@ -99,10 +120,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", type=Path, help="values.csv of a signoff run")
     parser.add_argument("--run", required=True, help="name of the run, for the run column")
+    parser.add_argument("--report", type=Path, help="report.json of the same run, for its verdicts")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.rst")
     args = parser.parse_args()
     sides = row_sides([ROOT / "signoff" / "gabtep.limits.toml", ROOT / "signoff" / "gabtep.toml"])
-    text = fill(args.datasheet.read_text(), read_values(args.values), sides, args.run)
+    text = fill(args.datasheet.read_text(), read_values(args.values), sides, args.run,
+                read_units(args.values), read_verdicts(args.report) if args.report else None)
     args.datasheet.write_text(text)
 
 
