@@ -45,6 +45,19 @@ class Units(unittest.TestCase):
         self.assertEqual(results_table.read_units(path), {"gain": "dB", "ok": ""})
 
 
+class BothSides(unittest.TestCase):
+    def test_two_sided_row_shows_its_spread_in_either_order(self):
+        for samples in ([-3.1, 0.9], [0.9, -3.1]):
+            text = results_table.fill(TABLE, {"gain": {"tt": samples}}, {"gain": "both"}, "CI new",
+                                      {"gain": "mV"})
+            self.assertIn("     - -3.1 to 0.9 mV\n", text)
+
+    def test_two_sided_config(self):
+        folder = Path(tempfile.mkdtemp())
+        (folder / "a.toml").write_text('[[spec]]\nname = "off"\nfigure = "b.x"\nmin = -10\nmax = 5\n')
+        self.assertEqual(results_table.row_sides([folder / "a.toml"]), {"off": "both"})
+
+
 class Verdicts(unittest.TestCase):
     def test_verdict_marks_the_run_cell(self):
         values = {"gain": {"tt": [61.0]}, "droop": {"fast": [0.4]}}

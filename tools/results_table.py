@@ -21,7 +21,9 @@ def row_sides(config_paths):
     for path in config_paths:
         data = tomllib.loads(Path(path).read_text())
         for spec in data.get("spec", []):
-            if "min" in spec:
+            if "min" in spec and "max" in spec:
+                sides[spec["name"]] = "both"
+            elif "min" in spec:
                 sides[spec["name"]] = "min"
             elif "max" in spec:
                 sides[spec["name"]] = "max"
@@ -102,7 +104,15 @@ def fill(text, values, sides, run, units=None, verdicts=None):
                 raise ValueError(f"row {name} does not have {CELLS_PER_ROW} cells")
             for offset, corner in enumerate(CORNERS, start=3):
                 found = values[name].get(corner)
-                lines[index + offset] = "     -" + (" " + shown(worst(found, sides[name]), (units or {}).get(name, "")) if found else "")
+                unit = (units or {}).get(name, "")
+                if not found:
+                    cell = ""
+                elif sides[name] == "both" and min(found) != max(found):
+                    # a row bounded on both sides shows its whole spread
+                    cell = f"{min(found):.4g} to {shown(max(found), unit)}"
+                else:
+                    cell = shown(worst(found, sides[name]) if sides[name] != "both" else found[0], unit)
+                lines[index + offset] = "     -" + (" " + cell if cell else "")
             # stretch rows are notes in the report, not items, and gate nothing
             note = VERDICT_NOTES[verdicts.get(name, "pass")] if verdicts is not None else ""
             lines[index + 7] = f"     - {run}{note}"
