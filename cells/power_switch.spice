@@ -3,22 +3,33 @@
 xmp sto gate src well sg13_hv_pmos w={wp} l=0.45u ng=20 $ ron under 0.6 kohm at ss with 1.1 v of drive
 xmb1 well sto src well sg13_hv_pmos w=2u l=0.45u $ well to src when src is higher
 xmb2 well src sto well sg13_hv_pmos w=2u l=0.45u $ well to sto when sto is higher
+xmt well gate src well sg13_hv_pmos w=2u l=0.45u $ well to src while closed
+xcwell well vss cap_cmim w=26u l=26u $ 1 pf
 xcw1 well vss cparasitic c=20f
 
+* While the switch is closed, src and sto are within the drop and both selectors are off, so
+* xmt ties the well to src, the higher side of a forward switch. Through an edge the well
+* floats for about a threshold of gate swing; 1 pF keeps that kick under 50 mV at wp=100u.
+
 * forward detector, src against sto
-* Only the reference branch takes its current from nbias. The sink on fwdx, which rests at vss
-* while the source is low, is a plain sg13_hv mirror of a copy of the reference, because a cascoded
-* lv sink there stalled the transient solver.
-xmd1 ref ref sto well sg13_hv_pmos w=2u l=2u $ common-gate reference at sto
-xmd2 fwdx ref src well sg13_hv_pmos w=2u l=2u $ matched, conducts more once src passes sto
+* Each device of the pair sits in its own well on its own source. A shared well on the pass
+* device's bulk moved their thresholds apart at every gate edge and the switch chattered.
+xmd1 ref ref sto sto sg13_hv_pmos w=4u l=4u $ common-gate reference at sto, 16 um2 for 1.1 mV of vth sigma
+xmd2 fwdx ref src src sg13_hv_pmos w=4u l=4u $ matched, conducts more once src passes sto
 xmc1 ref vdd refc vss sg13_hv_nmos w=1u l=1u $ cascode keeps the lv sink under vdd
 xms1 refc nbias vss vss sg13_lv_nmos w=1u l=4u $ 50 nA unit sink
-xmcopy sink ref sto well sg13_hv_pmos w=2u l=2u $ copy of the reference, 50 nA
-xmsd sink sink vss vss sg13_hv_nmos w=1u l=4u $ mirror diode
-xms2 fwdx sink vss vss sg13_hv_nmos w=1u l=4u $ 50 nA sink
-xms3 fwdx sink vss vss sg13_hv_nmos w=1u l=4u $ second unit, src must lead sto before fwd rises
+xmcopy sink ref sto sto sg13_hv_pmos w=4u l=4u $ copy of the reference, 50 nA
+xmsd sink sink vss vss sg13_hv_nmos w=2u l=8u $ mirror diode, 16 um2 for 1.75 mV of vth sigma
+xms2 fwdx sink vss vss sg13_hv_nmos w=2u l=8u $ 50 nA sink, 0 mV threshold while closed
+xms3 fwdx sink hyst vss sg13_hv_nmos w=2u l=8u $ second unit, 25 mV threshold while open
+xmh hyst onb vss vss sg13_lv_nmos w=1u l=0.13u $ drops the second unit while closed
 xcw2 fwdx vss cparasitic c=5f
 xcw7 sink vss cparasitic c=3f
+xcw8 hyst vss cparasitic c=2f
+
+* The second sink unit gives the detector its hysteresis. The switch closes once src leads sto
+* by about 25 mV, and the closed switch, whose drop is 27 mV at the 55 uA of a TEG parked on a
+* 1.3 V store, opens only as its current falls to zero.
 
 * reverse flag on vdd
 * The flag is made on vdd, not on the well, because the well is weak exactly while src and sto cross.
