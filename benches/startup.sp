@@ -18,11 +18,24 @@ vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 
 .option method=gear reltol=1e-3 chgtol=1e-17
 .save v(teg) v(sto) v(xdut.sw_teg) v(xdut.sample2) v(xdut.sel)
+.save v(xdut.xanalog.vhigh) v(xdut.xanalog.xswteg.gate)
 .control
 tran 10n 9m 0 1u uic
 meas tran first_closure when v(xdut.sw_teg)=0.55 rise=1
 let switch_start_ms = (first_closure - 100u)*1e3
 meas tran teg_at_sample find v(teg) at=6.4m
+
+* TEG switch closures over the last 2 ms
+* Where the corner's store lies above the TEG's tracked level the TEG parks on the store, and
+* the switch must then stay closed.
+let points = length(time)
+let later = time[1,points-1]
+let window = (later ge 7m) & (later le 9m)
+let closed = v(xdut.xanalog.xswteg.gate) lt 0.5*v(xdut.xanalog.vhigh)
+let closures = nint(mean(window & (closed[1,points-1] gt closed[0,points-2]))*(points-1))
+let closures_per_ms = closures/2
+
 echo "switch_start_ms = $&switch_start_ms"
+echo "closures_per_ms = $&closures_per_ms"
 .endc
 .end
