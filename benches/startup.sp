@@ -25,7 +25,7 @@ meas tran first_closure when v(xdut.sw_teg)=0.55 rise=1
 let switch_start_ms = (first_closure - 100u)*1e3
 meas tran teg_at_sample find v(teg) at=6.4m
 
-* TEG switch closures over the last 2 ms
+* TEG switch closures over the last 2 ms, and those that the tracking loop commanded
 * Where the corner's store lies above the TEG's tracked level the TEG parks on the store, and
 * the switch must then stay closed.
 let points = length(time)
@@ -34,8 +34,12 @@ let window = (later ge 7m) & (later le 9m)
 let closed = v(xdut.xanalog.xswteg.gate) lt 0.5*v(xdut.xanalog.vhigh)
 let closures = nint(mean(window & (closed[1,points-1] gt closed[0,points-2]))*(points-1))
 let closures_per_ms = closures/2
+let commanded = v(xdut.sw_teg) gt 0.55
+let command_closures = nint(mean(window & (commanded[1,points-1] gt commanded[0,points-2]))*(points-1))
+let command_closures_per_ms = command_closures/2
 
 echo "switch_start_ms = $&switch_start_ms"
 echo "closures_per_ms = $&closures_per_ms"
+echo "command_closures_per_ms = $&command_closures_per_ms"
 .endc
 .end
