@@ -4,10 +4,11 @@ xbias vdd 0 pbias nbias bias
 vcommand sw 0 {vdd}
 
 * TEG switch
-* The source rises 1 mV/us from 50 mV below the store to 100 mV above it and falls back, so the
-* switch closes at its forward threshold and opens as its current runs out.
-vopen_t open_t 0 pwl(0 {vdd-0.05} 20u {vdd-0.05} 170u {vdd+0.1} 320u {vdd-0.05})
-rsource_t open_t src_t 20k
+* The source rises 1 mV/us from 50 mV below the store to 100 mV above it and falls to 100 mV below,
+* so the switch closes at its forward threshold and opens as its current runs out. The 1 kOhm source
+* can drive about 20 mV of reverse drop across a closed switch.
+vopen_t open_t 0 pwl(0 {vdd-0.05} 20u {vdd-0.05} 170u {vdd+0.1} 370u {vdd-0.1})
+rsource_t open_t src_t 1k
 csource_t src_t 0 1n
 xstore_t sto_t vddpin_t store_supply
 vmeter_t sto_t out_t 0
@@ -15,8 +16,8 @@ xrail_t src_t 0 vdd vhigh_t 0 nbias rail_select
 xsw_t src_t out_t sw vhigh_t vdd 0 nbias pbias power_switch wp=60u
 
 * PEG switch
-vopen_p open_p 0 pwl(0 {vdd-0.05} 20u {vdd-0.05} 170u {vdd+0.1} 320u {vdd-0.05})
-rsource_p open_p src_p 20k
+vopen_p open_p 0 pwl(0 {vdd-0.05} 20u {vdd-0.05} 170u {vdd+0.1} 370u {vdd-0.1})
+rsource_p open_p src_p 1k
 csource_p src_p 0 1n
 xstore_p sto_p vddpin_p store_supply
 vmeter_p sto_p out_p 0
@@ -31,7 +32,7 @@ xsw_p src_p out_p sw vhigh_p vdd 0 nbias pbias power_switch wp=100u
 .save v(vdd) v(src_t) v(sto_t) v(vhigh_t) v(xsw_t.gate) i(vmeter_t)
 .save v(src_p) v(sto_p) v(vhigh_p) v(xsw_p.gate) i(vmeter_p)
 .control
-tran 20n 340u 0 0.1u uic
+tran 20n 380u 0 0.1u uic
 
 let points = length(time)
 let half = 0.5*v(vdd)[0]
@@ -41,8 +42,12 @@ set half = "$&half"
 let drop = v(src_t) - v(sto_t)
 let closed = v(xsw_t.gate) lt 0.5*v(vhigh_t)
 let closures = nint(mean((time[1,points-1] ge 20u) & (closed[1,points-1] gt closed[0,points-2]))*(points-1))
+* a failed measure keeps its last value, so each is cleared first
 let close_time = -1
 let open_time = -1
+let on_level = -1
+let off_level = -1
+let off_current = -1
 meas tran close_time when v(xsw_t.gate)=$half fall=1 td=20u
 meas tran open_time when v(xsw_t.gate)=$half rise=1 td=20u
 let before_open = open_time - 0.2u
@@ -61,8 +66,12 @@ echo "teg_off_current_ua = $&off_current_ua"
 let drop = v(src_p) - v(sto_p)
 let closed = v(xsw_p.gate) lt 0.5*v(vhigh_p)
 let closures = nint(mean((time[1,points-1] ge 20u) & (closed[1,points-1] gt closed[0,points-2]))*(points-1))
+* a failed measure keeps its last value, so each is cleared first
 let close_time = -1
 let open_time = -1
+let on_level = -1
+let off_level = -1
+let off_current = -1
 meas tran close_time when v(xsw_p.gate)=$half fall=1 td=20u
 meas tran open_time when v(xsw_p.gate)=$half rise=1 td=20u
 let before_open = open_time - 0.2u
