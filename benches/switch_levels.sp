@@ -34,6 +34,8 @@ xsw_p src_p out_p sw vhigh_p vdd 0 nbias pbias power_switch wp=100u
 .control
 tran 20n 380u 0 0.1u uic
 
+* Each figure is printed for the TEG switch and then for the PEG switch, and a row judges both.
+
 let points = length(time)
 let half = 0.5*v(vdd)[0]
 set half = "$&half"
@@ -57,10 +59,12 @@ meas tran off_current find i(vmeter_t) at=$&before_open
 let on_threshold_mv = 1e3*on_level
 let off_threshold_mv = 1e3*off_level
 let off_current_ua = -1e6*off_current
-echo "teg_closures = $&closures"
-echo "teg_on_threshold_mv = $&on_threshold_mv"
-echo "teg_off_threshold_mv = $&off_threshold_mv"
-echo "teg_off_current_ua = $&off_current_ua"
+let hysteresis_mv = on_threshold_mv - off_threshold_mv
+echo "closures = $&closures"
+echo "on_threshold_mv = $&on_threshold_mv"
+echo "off_threshold_mv = $&off_threshold_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "off_current_ua = $&off_current_ua"
 
 * PEG switch
 let drop = v(src_p) - v(sto_p)
@@ -81,9 +85,11 @@ meas tran off_current find i(vmeter_p) at=$&before_open
 let on_threshold_mv = 1e3*on_level
 let off_threshold_mv = 1e3*off_level
 let off_current_ua = -1e6*off_current
-echo "peg_closures = $&closures"
-echo "peg_on_threshold_mv = $&on_threshold_mv"
-echo "peg_off_threshold_mv = $&off_threshold_mv"
-echo "peg_off_current_ua = $&off_current_ua"
+let hysteresis_mv = on_threshold_mv - off_threshold_mv
+echo "closures = $&closures"
+echo "on_threshold_mv = $&on_threshold_mv"
+echo "off_threshold_mv = $&off_threshold_mv"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "off_current_ua = $&off_current_ua"
 .endc
 .end

@@ -14,15 +14,15 @@ xcw1 well vss cparasitic c=20f
 * forward detector, src against sto
 * Each device of the pair sits in its own well on its own source. A shared well on the pass
 * device's bulk moved their thresholds apart at every gate edge and the switch chattered.
-xmd1 ref ref sto sto sg13_hv_pmos w=4u l=4u $ common-gate reference at sto, 16 um2 for 1.1 mV of vth sigma
-xmd2 fwdx ref src src sg13_hv_pmos w=4u l=4u $ matched, conducts more once src passes sto
+xmd1 ref ref sto sto sg13_hv_pmos w=6u l=6u $ common-gate reference at sto, 36 um2 for 0.75 mV of vth sigma
+xmd2 fwdx ref src src sg13_hv_pmos w=6u l=6u $ matched, conducts more once src passes sto
 xmc1 ref vdd refc vss sg13_hv_nmos w=1u l=1u $ cascode keeps the lv sink under vdd
 xms1 refc nbias vss vss sg13_lv_nmos w=1u l=4u $ 50 nA unit sink
-xmcopy sink ref sto sto sg13_hv_pmos w=4u l=4u $ copy of the reference, 50 nA
-xmsd sink sink vss vss sg13_hv_nmos w=2u l=8u $ mirror diode, 16 um2 for 1.75 mV of vth sigma
-xms2 fwdx sink vss vss sg13_hv_nmos w=2u l=8u $ 50 nA sink, 0 mV threshold while closed
-xms3 fwdx sink hyst vss sg13_hv_nmos w=2u l=8u $ second unit, 25 mV threshold while open
-xmh hyst onb vss vss sg13_lv_nmos w=1u l=0.13u $ drops the second unit while closed
+xmcopy sink ref sto sto sg13_hv_pmos w=6u l=6u $ copy of the reference, 50 nA
+xmsd sink sink vss vss sg13_hv_nmos w=2u l=32u $ mirror diode, 64 um2 and near strong inversion for matching
+xms2 fwdx sink vss vss sg13_hv_nmos w=2u l=32u $ 50 nA sink, 0 mV threshold while closed
+xms3 hyst sink vss vss sg13_hv_nmos w=2u l=32u $ second unit, about 40 mV threshold while open
+xmh fwdx onb hyst vss sg13_hv_nmos w=1u l=0.45u $ drops the second unit while closed, on its drain side
 xcw2 fwdx vss cparasitic c=5f
 xcw7 sink vss cparasitic c=3f
 xcw8 hyst vss cparasitic c=2f
