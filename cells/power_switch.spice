@@ -3,33 +3,31 @@
 xmp sto gate src well sg13_hv_pmos w={wp} l=0.45u ng=20 $ ron under 0.6 kohm at ss with 1.1 v of drive
 xmb1 well sto src well sg13_hv_pmos w=2u l=0.45u $ well to src when src is higher
 xmb2 well src sto well sg13_hv_pmos w=2u l=0.45u $ well to sto when sto is higher
-xmt well gate src well sg13_hv_pmos w=2u l=0.45u $ well to src while closed
-xcwell well vss cap_cmim w=26u l=26u $ 1 pf
+xmt well gate src well sg13_hv_pmos w=2u l=0.45u $ well to src while closed, where xmb1 and xmb2 are both off
+xcwell well vss cap_cmim w=26u l=26u $ 1 pf, keeps the well within tens of mv through a gate edge at wp=100u
 xcw1 well vss cparasitic c=20f
 
-* While the switch is closed, src and sto are within the drop and both selectors are off, so
-* xmt ties the well to src, the higher side of a forward switch. Through an edge the well
-* floats for about a threshold of gate swing; 1 pF keeps that kick under 50 mV at wp=100u.
-
 * forward detector, src against sto
-* Each device of the pair sits in its own well on its own source. A shared well on the pass
-* device's bulk moved their thresholds apart at every gate edge and the switch chattered.
-xmd1 ref ref sto sto sg13_hv_pmos w=6u l=6u $ common-gate reference at sto, 36 um2 for 0.75 mV of vth sigma
+* Each device of the pair sits in its own well on its own source. On a shared well, the pass
+* device's bulk, every gate edge moved their thresholds apart and the switch chattered.
+xmd1 ref ref sto sto sg13_hv_pmos w=6u l=6u $ common-gate reference at sto, 36 um2 for 0.75 mv of vth sigma
 xmd2 fwdx ref src src sg13_hv_pmos w=6u l=6u $ matched, conducts more once src passes sto
 xmc1 ref vdd refc vss sg13_hv_nmos w=1u l=1u $ cascode keeps the lv sink under vdd
 xms1 refc nbias vss vss sg13_lv_nmos w=1u l=4u $ 50 nA unit sink
 xmcopy sink ref sto sto sg13_hv_pmos w=6u l=6u $ copy of the reference, 50 nA
-xmsd sink sink vss vss sg13_hv_nmos w=2u l=32u $ mirror diode, 64 um2 and near strong inversion for matching
-xms2 fwdx sink vss vss sg13_hv_nmos w=2u l=32u $ 50 nA sink, 0 mV threshold while closed
-xms3 hyst sink vss vss sg13_hv_nmos w=2u l=32u $ second unit, about 40 mV threshold while open
-xmh fwdx onb hyst vss sg13_hv_nmos w=1u l=0.45u $ drops the second unit while closed, on its drain side
+xmsd sink sink vss vss sg13_hv_nmos w=2u l=32u $ mirror diode, 64 um2 near strong inversion for matching
 xcw2 fwdx vss cparasitic c=5f
 xcw7 sink vss cparasitic c=3f
-xcw8 hyst vss cparasitic c=2f
 
-* The second sink unit gives the detector its hysteresis. The switch closes once src leads sto
-* by about 25 mV, and the closed switch, whose drop is 27 mV at the 55 uA of a TEG parked on a
-* 1.3 V store, opens only as its current falls to zero.
+* sinks with hysteresis
+* The switch closes once src leads sto by about 44 mV. While it is closed xmh drops the second
+* unit, so the switch opens only as its current runs out, well below the 11 mV of a parked TEG.
+* The unit is cut at its drain because, cut at its source, it went on sinking into its own gate
+* capacitance for about 1 us and the falling source opened the switch again.
+xms2 fwdx sink vss vss sg13_hv_nmos w=2u l=32u $ unit sink
+xms3 hyst sink vss vss sg13_hv_nmos w=2u l=32u $ second unit
+xmh fwdx onb hyst vss sg13_hv_nmos w=1u l=0.45u $ thick gate, fwdx rises to src
+xcw8 hyst vss cparasitic c=2f
 
 * reverse flag on vdd
 * The flag is made on vdd, not on the well, because the well is weak exactly while src and sto cross.
