@@ -86,6 +86,57 @@ conducts.
 The rectifier's static load on ``rect`` is 0.12 uA at 3.3 V, and its largest conduction drop into a
 1.5 V load is 35 mV (``rectifier`` bench, typical corner, ``signoff sim`` on commit 6b1d575).
 
+Power switch
+~~~~~~~~~~~~
+
+Each source reaches the store through an sg13_hv PMOS of 0.45 um length, 60 um wide for the TEG and
+100 um for the PEG. The gate driver and its level shifter run from ``vhigh``, so the gate swings
+between ground and the highest rail. While source and store are more than a threshold apart, two
+cross-coupled PMOS take the pass device's well to the higher of the two. While the switch is closed,
+a third PMOS driven from the pass gate ties the well to the source, which is then the higher side. A
+1 pF cap_cmim holds the well through the gate edges, when none of the three conducts.
+
+The switch closes only while the sequencer commands it and the source is above the store. The
+forward detector is a common-gate comparator. A diode-connected PMOS on the store carries a 50 nA
+reference, and a matched PMOS on the source, with the same gate voltage, works against mirrored
+50 nA sink units. Each device of the pair sits in its own well on its own source, so the gate edges,
+which move the pass device's well, do not reach the detector. While the switch is open the sensing
+branch sinks two units, and the switch closes once the source leads the store by about 44 mV. Once
+it is closed one unit is disconnected, and the switch opens only as its current runs out. The
+hysteresis is therefore wider than the drop of a closed switch at the smallest current it must hold,
+which is 11 to 14 mV for a 2.4 V TEG parked on a 1.3 V store.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - closing threshold, forward drop, TEG and PEG switch
+     - 44.3, 44.3 mV
+     - 39.9, 39.8 mV
+     - 47.9, 47.7 mV
+   * - opening threshold, forward drop
+     - -1.4, -1.1 mV
+     - -1.5, -1.2 mV
+     - -1.5, -1.1 mV
+   * - forward current as the switch opens
+     - -5.4, -6.9 uA
+     - -3.9, -5.1 uA
+     - -7.5, -9.4 uA
+   * - TEG parked on a 1.3 V store, current and drop
+     - 54.3 uA, 12.1 mV
+     - 54.2 uA, 13.7 mV
+     - 54.3 uA, 11.0 mV
+
+The thresholds come from the ``switch_levels`` bench and the parked figures from the ``parked``
+bench, both described under the results (``signoff sim signoff/gabtep.toml BENCH --corner X`` on
+commit e160535, schematic). Read on a source that falls at 1 mV/us, the opening threshold lies
+about 1 mV below zero. Over 10 mismatch samples at the typical corner the opening threshold spreads
+from -3.7 to +1.8 mV and the hysteresis from 43.4 to 47.1 mV. The earlier detector, which had no
+hysteresis, turned a parked switch over every 220 to 270 ns.
+
 Reset and start-up
 ~~~~~~~~~~~~~~~~~~
 
@@ -172,7 +223,10 @@ the run column says otherwise, a figure comes from one ``signoff run signoff/gab
 2026-12-23, made by ``.ci/run`` on a clean clone of commit 9930d45 (run "CI 9930d45"), which took
 50 minutes on 8 cores. The buffer settling and rail rows are not in that run's summary, and their
 figures (run "sim 6b1d575") come from ``signoff sim signoff/gabtep.toml BENCH --corner X`` at each
-corner on commit 6b1d575. Its circuits and the decks of those benches are those of 9930d45.
+corner on commit 6b1d575. Its circuits and the decks of those benches are those of 9930d45. The
+power switch has changed since that run. Its own rows (run "sim e160535") come from ``signoff sim
+signoff/gabtep.toml BENCH --corner X`` at each corner on commit e160535. The start-up bench, run
+on commit 1390cd5 with the same circuit, gave the same first closure at every corner.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
 1.3 V, 70 C, best-case passives). The origin "core extracted" means that the sample-and-hold and the
@@ -506,6 +560,54 @@ nothing.
      - 73.1 us
      - schematic
      - CI 9930d45
+   * - ``parked_closures``
+     - TEG switch closures, TEG 2.4 V parked on a 1.3 V store
+     - <= 10 /ms
+     - 0 /ms
+     - 0 /ms
+     - 0 /ms
+     - schematic
+     - sim e160535
+   * - ``switch_ramp_closures``
+     - closures of each switch over one slow crossing of the store
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+     - sim e160535
+   * - ``switch_hysteresis``
+     - closing less opening threshold of each switch
+     - >= 20 mV
+     - 45.43 mV
+     - 41.04 mV
+     - 48.79 mV
+     - schematic
+     - sim e160535
+   * - ``switch_hysteresis_mismatch``
+     - the same, 10 mismatch samples
+     - >= 20 mV
+     - 43.45 mV
+     -
+     -
+     - schematic
+     - sim e160535
+   * - ``switch_off_threshold``
+     - forward drop at which each closed switch opens
+     - -10 to 5 mV
+     - -1.11 mV
+     - -1.19 mV
+     - -1.14 mV
+     - schematic
+     - sim e160535
+   * - ``switch_off_threshold_mismatch``
+     - the same, 10 mismatch samples
+     - -10 to 5 mV
+     - 1.81 mV
+     -
+     -
+     - schematic
+     - sim e160535
    * - ``logic_bench``
      - sequencer self-checking bench, failed checks
      - 0
@@ -554,6 +656,14 @@ PEG harvest is measured over one whole PEG cycle of tracking in the first period
 ``rect`` stated near its peak at the start, where the specification names four cycles. The PEG phase
 rows hold the first decision after reset with the PEG higher at 165 deg and the TEG higher at 0 deg,
 sources 100 mV apart.
+
+The ``parked`` bench starts from a stated state with the analog top alone. The hold carries VOC/8
+of a 2.4 V TEG, the enable latch is set, the TEG is at open circuit and the store at 1.3 V behind
+its 47 uF. The bench holds ``sel`` high and the other sequencer outputs low, and a logic buffer
+passes ``en`` to ``sw_teg`` as the sequencer would. Closures are counted from 0.6 to 1.6 ms, after
+the bias has started and the TEG has settled on the store. The ``switch_levels`` bench ramps a
+source through 1 kOhm from 50 mV below the store to 100 mV above it and back to 100 mV below, at
+1 mV/us, and reads the forward drop at the first closing and opening edges of each switch.
 
 DRC, LVS and one row on the block alone are checked for the sample-and-hold and the enable
 comparator in their own configurations (``signoff/sample_hold.toml``,
@@ -627,13 +737,15 @@ Parked source
 The loop toggles only while the switch can pull the source below the lower threshold against the
 source current. Where the lower threshold VL comes within 50 mV of the store (VL < Vstore + 50 mV),
 the source parks at the store voltage plus the switch drop. By hand analysis it still draws over
-97 % of the maximum power, but its midpoint is set by the switch and not by the trim. In the transistor runs of the
-midpoint sweep, 7 of the 8 parked cases stopped or did not finish. With the TEG parked, the TEG
-switch carries about 58 uA at 26 to 30 mV of drop, at its forward detector's threshold, and chatters
-every 220 to 270 ns or stops the run at its first turn-off. The one parked run that ended (slow
-corner, store at 1.1 V) chose the wrong source. The start-up bench fails the same way at three of
-the corner crossings (slow_cold, fast_hot_low and ff_wcs). The power switch has not been
-changed for this.
+97 % of the maximum power, but its midpoint is set by the switch and not by the trim.
+
+A parked switch stays closed, because its forward detector opens it only as its current runs out
+(see the power switch). With a 2.4 V TEG parked on a 1.3 V store the ``parked`` bench counts no
+closure in its 1 ms window at any corner, and the switch carries 54 uA at 11 to 14 mV of drop. The
+start-up bench runs to its end at the four corner crossings and at the three corners. The midpoint
+sweep's parked cases date from before this detector (commit dbf1f0f), when 7 of the 8 stopped or did
+not finish and the one that ended (slow corner, store at 1.1 V) chose the wrong source, and they
+have not been run again.
 
 Store upper limit
 ~~~~~~~~~~~~~~~~~
