@@ -1,7 +1,8 @@
 power switch thresholds, source ramped slowly across the store
 vdd vdd 0 {vdd}
 xbias vdd 0 pbias nbias bias
-vcommand sw 0 {vdd}
+vcommand command 0 {vdd}
+xdrive command sw vdd 0 logic_buffer
 
 * TEG switch
 * The source rises 1 mV/us from 50 mV below the store to 100 mV above it and falls to 100 mV below,
