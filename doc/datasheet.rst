@@ -130,11 +130,11 @@ which is 11 to 14 mV for a 2.4 V TEG parked on a 1.3 V store.
      - 54.2 uA, 13.7 mV
      - 54.3 uA, 11.0 mV
 
-The thresholds come from the ``switch_levels`` bench and the parked figures from the ``parked``
-bench, both described under the results (``signoff sim signoff/gabtep.toml BENCH --corner X`` on
-commit e160535, schematic). Read on a source that falls at 1 mV/us, the opening threshold lies
+The thresholds come from the ``switch_levels`` bench on commit 32eb1c5 and the parked figures from
+the ``parked`` bench on commit e160535, both described under the results (``signoff sim
+signoff/gabtep.toml BENCH --corner X``, schematic). Read on a source that falls at 1 mV/us, the opening threshold lies
 about 1 mV below zero. Over 10 mismatch samples at the typical corner the opening threshold spreads
-from -3.7 to +1.8 mV and the hysteresis from 43.4 to 47.1 mV. The earlier detector, which had no
+from -3.1 to +0.9 mV and the hysteresis from 43.7 to 47.3 mV. The earlier detector, which had no
 hysteresis, turned a parked switch over every 220 to 270 ns.
 
 Reset and start-up
@@ -224,9 +224,10 @@ the run column says otherwise, a figure comes from one ``signoff run signoff/gab
 50 minutes on 8 cores. The buffer settling and rail rows are not in that run's summary, and their
 figures (run "sim 6b1d575") come from ``signoff sim signoff/gabtep.toml BENCH --corner X`` at each
 corner on commit 6b1d575. Its circuits and the decks of those benches are those of 9930d45. The
-power switch has changed since that run. Its own rows (run "sim e160535") come from ``signoff sim
-signoff/gabtep.toml BENCH --corner X`` at each corner on commit e160535. The start-up bench, run
-on commit 1390cd5 with the same circuit, gave the same first closure at every corner.
+power switch has changed since that run. Its own rows come from ``signoff sim signoff/gabtep.toml
+BENCH --corner X`` at each corner, the parked row on commit e160535 (run "sim e160535") and the
+threshold rows on commit 32eb1c5 (run "sim 32eb1c5"), which has the same circuit. The start-up
+bench, run on commit 1390cd5 with the same circuit, gave the same first closure at every corner.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
 1.3 V, 70 C, best-case passives). The origin "core extracted" means that the sample-and-hold and the
@@ -575,7 +576,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - sim e160535
+     - sim 32eb1c5
    * - ``switch_hysteresis``
      - closing less opening threshold of each switch
      - >= 20 mV
@@ -583,15 +584,15 @@ nothing.
      - 41.04 mV
      - 48.79 mV
      - schematic
-     - sim e160535
+     - sim 32eb1c5
    * - ``switch_hysteresis_mismatch``
      - the same, 10 mismatch samples
      - >= 20 mV
-     - 43.45 mV
+     - 43.7 mV
      -
      -
      - schematic
-     - sim e160535
+     - sim 32eb1c5
    * - ``switch_off_threshold``
      - forward drop at which each closed switch opens
      - -10 to 5 mV
@@ -599,15 +600,15 @@ nothing.
      - -1.19 mV
      - -1.14 mV
      - schematic
-     - sim e160535
+     - sim 32eb1c5
    * - ``switch_off_threshold_mismatch``
      - the same, 10 mismatch samples
      - -10 to 5 mV
-     - 1.81 mV
+     - 0.87 mV
      -
      -
      - schematic
-     - sim e160535
+     - sim 32eb1c5
    * - ``logic_bench``
      - sequencer self-checking bench, failed checks
      - 0
