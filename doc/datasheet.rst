@@ -86,6 +86,57 @@ conducts.
 The rectifier's static load on ``rect`` is 0.12 uA at 3.3 V, and its largest conduction drop into a
 1.5 V load is 35 mV (``rectifier`` bench, typical corner, ``signoff sim`` on commit 6b1d575).
 
+Power switch
+~~~~~~~~~~~~
+
+Each source reaches the store through an sg13_hv PMOS of 0.45 um length, 60 um wide for the TEG and
+100 um for the PEG. The gate driver and its level shifter run from ``vhigh``, so the gate swings
+between ground and the highest rail. While source and store are more than a threshold apart, two
+cross-coupled PMOS take the pass device's well to the higher of the two. While the switch is closed,
+a third PMOS driven from the pass gate ties the well to the source, which is then the higher side. A
+1 pF cap_cmim holds the well through the gate edges, when none of the three conducts.
+
+The switch closes only while the sequencer commands it and the source is above the store. The
+forward detector is a common-gate comparator. A diode-connected PMOS on the store carries a 50 nA
+reference, and a matched PMOS on the source, with the same gate voltage, works against mirrored
+50 nA sink units. Each device of the pair sits in its own well on its own source, so the gate edges,
+which move the pass device's well, do not reach the detector. While the switch is open the sensing
+branch sinks two units, and the switch closes once the source leads the store by about 44 mV. Once
+it is closed one unit is disconnected, and the switch opens only as its current runs out. The
+hysteresis is therefore wider than the drop of a closed switch at the smallest current it must hold,
+which is 11 to 14 mV for a 2.4 V TEG parked on a 1.3 V store.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - closing threshold, forward drop, TEG and PEG switch
+     - 44.3, 44.3 mV
+     - 39.9, 39.8 mV
+     - 47.9, 47.7 mV
+   * - opening threshold, forward drop
+     - -1.4, -1.1 mV
+     - -1.5, -1.2 mV
+     - -1.5, -1.1 mV
+   * - forward current as the switch opens
+     - -5.4, -6.9 uA
+     - -3.9, -5.1 uA
+     - -7.5, -9.4 uA
+   * - TEG parked on a 1.3 V store, current and drop
+     - 54.3 uA, 12.1 mV
+     - 54.2 uA, 13.7 mV
+     - 54.3 uA, 11.0 mV
+
+The thresholds come from the ``switch_levels`` bench on commit 32eb1c5 and the parked figures from
+the ``parked`` bench on commit e160535, both described under the results (``signoff sim
+signoff/gabtep.toml BENCH --corner X``, schematic). Read on a source that falls at 1 mV/us, the opening threshold lies
+about 1 mV below zero. Over 10 mismatch samples at the typical corner the opening threshold spreads
+from -3.1 to +0.9 mV and the hysteresis from 43.7 to 47.3 mV. The earlier detector, which had no
+hysteresis, turned a parked switch over every 220 to 270 ns.
+
 Reset and start-up
 ~~~~~~~~~~~~~~~~~~
 
@@ -173,7 +224,10 @@ clean clone of commit e0a0a18 with an empty HOME (run "CI e0a0a18"). It took 90 
 CPU-minutes on 8 cores, with other simulations sharing the machine. The corner cells give the worst
 value at each corner, over the mismatch samples where the row has them, and were filled from the
 run's ``values.csv`` and ``report.json`` by ``tools/results_table.py``. A run cell marked "not met"
-is a row that the sign-off failed, and every such row stands in the pending list.
+is a row that the sign-off failed, and every such row stands in the pending list. The power
+switch's own rows are newer than that run and come from ``signoff sim signoff/gabtep.toml BENCH
+--corner X`` at each corner, the parked row on commit e160535 (run "sim e160535") and the threshold
+rows on commit 32eb1c5 (run "sim 32eb1c5"), which has the same circuit.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
 1.3 V, 70 C, best-case passives). The origin "core extracted" means that the sample-and-hold and the
@@ -507,6 +561,54 @@ nothing.
      - 73.1 us
      - schematic
      - CI e0a0a18
+   * - ``parked_closures``
+     - TEG switch closures, TEG 2.4 V parked on a 1.3 V store
+     - <= 10 /ms
+     - 0 /ms
+     - 0 /ms
+     - 0 /ms
+     - schematic
+     - sim e160535
+   * - ``switch_ramp_closures``
+     - closures of each switch over one slow crossing of the store
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+     - sim 32eb1c5
+   * - ``switch_hysteresis``
+     - closing less opening threshold of each switch
+     - >= 20 mV
+     - 45.43 mV
+     - 41.04 mV
+     - 48.79 mV
+     - schematic
+     - sim 32eb1c5
+   * - ``switch_hysteresis_mismatch``
+     - the same, 10 mismatch samples
+     - >= 20 mV
+     - 43.7 mV
+     -
+     -
+     - schematic
+     - sim 32eb1c5
+   * - ``switch_off_threshold``
+     - forward drop at which each closed switch opens
+     - -10 to 5 mV
+     - -1.11 mV
+     - -1.19 mV
+     - -1.14 mV
+     - schematic
+     - sim 32eb1c5
+   * - ``switch_off_threshold_mismatch``
+     - the same, 10 mismatch samples
+     - -10 to 5 mV
+     - 0.87 mV
+     -
+     -
+     - schematic
+     - sim 32eb1c5
    * - ``logic_bench``
      - sequencer self-checking bench, failed checks
      - 0
@@ -555,6 +657,14 @@ PEG harvest is measured over one whole PEG cycle of tracking in the first period
 ``rect`` stated near its peak at the start, where the specification names four cycles. The PEG phase
 rows hold the first decision after reset with the PEG higher at 165 deg and the TEG higher at 0 deg,
 sources 100 mV apart.
+
+The ``parked`` bench starts from a stated state with the analog top alone. The hold carries VOC/8
+of a 2.4 V TEG, the enable latch is set, the TEG is at open circuit and the store at 1.3 V behind
+its 47 uF. The bench holds ``sel`` high and the other sequencer outputs low, and a logic buffer
+passes ``en`` to ``sw_teg`` as the sequencer would. Closures are counted from 0.6 to 1.6 ms, after
+the bias has started and the TEG has settled on the store. The ``switch_levels`` bench ramps a
+source through 1 kOhm from 50 mV below the store to 100 mV above it and back to 100 mV below, at
+1 mV/us, and reads the forward drop at the first closing and opening edges of each switch.
 
 DRC, LVS and one row on the block alone are checked for the sample-and-hold and the enable
 comparator in their own configurations (``signoff/sample_hold.toml``,
@@ -628,13 +738,15 @@ Parked source
 The loop toggles only while the switch can pull the source below the lower threshold against the
 source current. Where the lower threshold VL comes within 50 mV of the store (VL < Vstore + 50 mV),
 the source parks at the store voltage plus the switch drop. By hand analysis it still draws over
-97 % of the maximum power, but its midpoint is set by the switch and not by the trim. In the transistor runs of the
-midpoint sweep, 7 of the 8 parked cases stopped or did not finish. With the TEG parked, the TEG
-switch carries about 58 uA at 26 to 30 mV of drop, at its forward detector's threshold, and chatters
-every 220 to 270 ns or stops the run at its first turn-off. The one parked run that ended (slow
-corner, store at 1.1 V) chose the wrong source. The start-up bench fails the same way at three of
-the corner crossings (slow_cold, fast_hot_low and ff_wcs). The power switch has not been
-changed for this.
+97 % of the maximum power, but its midpoint is set by the switch and not by the trim.
+
+A parked switch stays closed, because its forward detector opens it only as its current runs out
+(see the power switch). With a 2.4 V TEG parked on a 1.3 V store the ``parked`` bench counts no
+closure in its 1 ms window at any corner, and the switch carries 54 uA at 11 to 14 mV of drop. The
+start-up bench runs to its end at the four corner crossings and at the three corners. The midpoint
+sweep's parked cases date from before this detector (commit dbf1f0f), when 7 of the 8 stopped or did
+not finish and the one that ended (slow corner, store at 1.1 V) chose the wrong source, and they
+have not been run again.
 
 Store upper limit
 ~~~~~~~~~~~~~~~~~
