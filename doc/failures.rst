@@ -266,9 +266,43 @@ that forms ``on`` mid-rail, and each edge of the pass device's gate kicks its fl
 also the body of the detector pair, by 0.25 to 0.3 V. The switch then turns over every 220 to
 270 ns at the fast corner, and at the typical and slow corners the run stops at the first turn-off.
 This is why ``startup`` stops at the slow_cold crossing and does not finish at fast_hot_low and
-ff_wcs, and why 7 of the 8 parked cases of the midpoint sweep fail. The power switch is not mended
-yet. Hysteresis on the reverse flag, a detector threshold clear of the parked drop, and a held well
-are the candidates.
+ff_wcs, and why 7 of the 8 parked cases of the midpoint sweep failed. The detector now sinks two
+units while the switch is open and one while it is closed, so the switch closes at a forward drop of
+about 44 mV and opens near 0 mV, well under the 11 to 14 mV of a parked TEG. The detector pair and
+its reference copy sit on their own sources instead of the pass device's well, and a device tied to
+the pass gate holds the well on the source while the switch is closed, with 1 pF on the well through
+the gate edges. The ``parked`` bench then counts no closure per millisecond at any corner, and
+``startup`` ends at every crossing (``signoff sim`` on e160535 and 1390cd5).
+
+Hysteresis unit cut at its source
+---------------------------------
+
+With the second sink unit cut by a switch at its source, the 2 by 32 um unit went on sinking into its
+own gate capacitance for about 1 us after each closing, and the falling forward drop opened the switch
+again within 0.16 us. The threshold bench counted 5 to 23 closures per ramp and opening thresholds of
+17 to 26 mV over its mismatch samples. The unit is now cut at its drain by a thick-oxide NMOS.
+
+Detector offset near the parked drop
+------------------------------------
+
+With 4 by 4 um detector devices and 2 by 8 um sinks, the opening threshold spread from -6.3 to
++6.8 mV over 10 mismatch samples (sigma 3.8 mV), against the 11 mV drop of a parked TEG. The detector
+devices are 6 by 6 um and the sinks 2 by 32 um, which gives -3.1 to +0.9 mV.
+
+Floating well flattered the on-resistance
+-----------------------------------------
+
+Before the well was held, each closing kicked the floating well about 0.26 V below the source at the
+slow corner (1.088 V with the source at 1.35 V), which forward-biased the body and made the switch's
+on-resistance read 17 % low. With the well held it reads 216 ohm for the PEG switch and 351 ohm for
+the TEG switch at the slow corner, under the 0.4 and 0.6 kohm of the plan.
+
+Parked bench from an operating point
+------------------------------------
+
+The parked bench first started from an operating point with the stated nodes held. It failed, and
+ngspice's transient operating point left the store at 0.45 V. The bench now starts with ``uic`` from
+its stated nodes.
 
 Trim step read through the mux
 ------------------------------
