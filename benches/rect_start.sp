@@ -57,8 +57,18 @@ let windows = 3
 .endc
 .include benches/turn_ons.ctl
 .control
+* The body diodes charge the empty rect up to the first crest at 3.1 ms, before the
+* comparators run, so the forward voltage is taken from 5 ms on.
+let term_a = v(pega)
+let term_b = v(pegb)
+let fwd_from = 5m
+let fwd_to = 125m
+.endc
+.include benches/forward_off.ctl
+.control
 set onsmaxlow = $&turn_ons_max
 set onsminlow = $&turn_ons_min
+set fwdlow = $&fwd_off_max_v
 
 alterparam voc = 3.3
 reset
@@ -80,6 +90,13 @@ let windows = 3
 .endc
 .include benches/turn_ons.ctl
 .control
+let term_a = v(pega)
+let term_b = v(pegb)
+let fwd_from = 5m
+let fwd_to = 125m
+.endc
+.include benches/forward_off.ctl
+.control
 
 let pct = $pctlow
 if pcthigh < pct
@@ -95,9 +112,13 @@ end
 if $onsminlow < turn_ons_min
   let turn_ons_min = $onsminlow
 end
+let fwd_high = fwd_off_max_v
+unlet fwd_off_max_v
+let fwd_off_max_v = max($fwdlow, fwd_high)
 echo "peak_pct = $&pct"
 echo "peak_edges = $&edges"
 echo "turn_ons_max = $&turn_ons_max"
 echo "turn_ons_min = $&turn_ons_min"
+echo "fwd_off_max_v = $&fwd_off_max_v"
 .endc
 .end

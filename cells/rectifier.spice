@@ -20,20 +20,29 @@ xs2 cmpa sink vss vss sg13_hv_nmos w=4u l=40u $ comparator sink, 50 na
 xs3 cmpb sink vss vss sg13_hv_nmos w=4u l=40u $ comparator sink, 50 na
 
 * hysteresis
-* An armed comparator that is idle sinks a second unit, so it turns on about 20 mV above rect.
-xs5 ha sink vss vss sg13_hv_nmos w=4u l=40u $ hysteresis unit, 50 na
+* An armed comparator that is idle sinks half a unit more, so it turns on about 20 mV above
+* rect. A whole unit put the turn-on near 37 mV, because the hv devices' slope is about 48 mV
+* for each factor of e.
+xs5 ha sink vss vss sg13_hv_nmos w=2u l=40u $ hysteresis, half a unit, 25 na
 xha cmpa nota ha vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
-xs6 hb sink vss vss sg13_hv_nmos w=4u l=40u $ hysteresis unit, 50 na
+xs6 hb sink vss vss sg13_hv_nmos w=2u l=40u $ hysteresis, half a unit, 25 na
 xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
 
 * one conduction per half-cycle
 * A diode that has conducted is held off until the other terminal swings high. Without this,
 * a diode that turns off with current left (offset, or rect pulled down by the power switch)
 * turns on again within microseconds and chatters to the end of the half-cycle.
+* The clamp sinks at most ten units, so a forward drop of about 125 mV outruns it and turns
+* the diode on again, however slowly rect falls. A plain switch held the diode off while the
+* power switch pulled rect down under a terminal at its crest, and the drain junction into
+* the well took the current. Fewer units let the rise after an early turn-off near the crest
+* (up to 80 mV) come close to a second turn-on.
 xda cmpa nota da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
-xdb da heldas vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
+xdb da heldas db vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
+xdk db sink vss vss sg13_hv_nmos w=4u l=4u $ clamp limit, ten units
 xdc cmpb notb dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
-xdd dc heldbs vss vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
+xdd dc heldbs dd vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
+xdl dd sink vss vss sg13_hv_nmos w=4u l=4u $ clamp limit, ten units
 
 * spent latches, set once the diode gate is low, cleared by the other terminal
 * Set from the gate itself, spent rises microseconds after nota has settled low and opened the
@@ -78,6 +87,18 @@ xfb4 fb3 sink vss vss sg13_hv_nmos w=4u l=40u $ 50 na
 xfb5 heldbs spentbn fb5 rect sg13_hv_pmos w=0.5u l=1u $ switch
 xfb6 fb5 ref rect rect sg13_hv_pmos w=4u l=4u $ about 10 na from the reference
 xcfb heldbs vss cap_cmim w=3.65u l=3.65u $ 20 ff
+
+* fast fall of rect
+* A fall of rect faster than about 5 V/ms clears both spent latches, so a terminal left at its
+* crest turns its diode on at the comparator's own threshold. The power switch's first closure
+* after the open interval pulls rect down at up to 30 V/ms.
+xcd rect fall cap_cmim w=26u l=26u $ 1 pf, 5 na at 5 v/ms
+xfd fall fall vdd vdd sg13_lv_pmos w=1u l=4u $ mirror diode
+xfs fall nbias vss vss sg13_lv_nmos w=1u l=40u $ rest current, 5 na
+xfm kick fall vdd vdd sg13_lv_pmos w=1u l=4u $ mirror, 5 na at rest
+xft kick nbias vss vss sg13_lv_nmos w=1u l=20u $ trip current, 10 na
+xka heldas kick vss vss sg13_hv_nmos w=1u l=0.45u $ clears latch a
+xkb heldbs kick vss vss sg13_hv_nmos w=1u l=0.45u $ clears latch b
 
 * common-gate comparators
 * The sensing devices are slightly narrower than the reference, so a conducting diode turns off
@@ -146,6 +167,10 @@ xw19 spentb vss cparasitic c=3f
 xw20 armedb vss cparasitic c=3f
 xw21 da vss cparasitic c=1f
 xw22 dc vss cparasitic c=1f
+xw37 db vss cparasitic c=1f
+xw38 dd vss cparasitic c=1f
+xw39 fall vss cparasitic c=3f
+xw40 kick vss cparasitic c=3f
 xw23 cona vss cparasitic c=2f
 xw24 conb vss cparasitic c=2f
 xw25 ha vss cparasitic c=1f
