@@ -32,17 +32,16 @@ xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
 * A diode that has conducted is held off until the other terminal swings high. Without this,
 * a diode that turns off with current left (offset, or rect pulled down by the power switch)
 * turns on again within microseconds and chatters to the end of the half-cycle.
-* The clamp sinks at most ten units, so a forward drop of about 125 mV outruns it and turns
-* the diode on again, however slowly rect falls. A plain switch held the diode off while the
-* power switch pulled rect down under a terminal at its crest, and the drain junction into
-* the well took the current. Fewer units let the rise after an early turn-off near the crest
-* (up to 80 mV) come close to a second turn-on.
+* The clamp sinks at most forty units, so only a forward drop of about 0.2 V outruns it, well
+* short of the drain junction into the well. Ten units were outrun at the fast corner by the
+* rise of a terminal after an early turn-off near its crest, up to 135 mV with rect close to
+* the peak, and the diode turned on twice in that half-cycle.
 xda cmpa nota da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
 xdb da heldas db vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
-xdk db sink vss vss sg13_hv_nmos w=4u l=4u $ clamp limit, ten units
+xdk db sink vss vss sg13_hv_nmos w=4u l=1u $ clamp limit, about forty units
 xdc cmpb notb dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
 xdd dc heldbs dd vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
-xdl dd sink vss vss sg13_hv_nmos w=4u l=4u $ clamp limit, ten units
+xdl dd sink vss vss sg13_hv_nmos w=4u l=1u $ clamp limit, about forty units
 
 * spent latches, set once the diode gate is low, cleared by the other terminal
 * Set from the gate itself, spent rises microseconds after nota has settled low and opened the
@@ -89,10 +88,11 @@ xfb6 fb5 ref rect rect sg13_hv_pmos w=4u l=4u $ about 10 na from the reference
 xcfb heldbs vss cap_cmim w=3.65u l=3.65u $ 20 ff
 
 * fast fall of rect
-* A fall of rect faster than about 5 V/ms clears both spent latches, so a terminal left at its
-* crest turns its diode on at the comparator's own threshold. The power switch's first closure
-* after the open interval pulls rect down at up to 30 V/ms.
-xcd rect fall cap_cmim w=26u l=26u $ 1 pf, 5 na at 5 v/ms
+* A fall of rect faster than about 2.5 V/ms clears both spent latches, so a terminal left at
+* its crest turns its diode on at the comparator's own threshold. The power switch pulls rect
+* down at 4 V/ms while tracking and at up to 30 V/ms at its first closure after the open
+* interval, and nothing else moves rect that fast.
+xcd rect fall cap_cmim w=36.5u l=36.5u $ 2 pf, 5 na at 2.5 v/ms
 xfd fall fall vdd vdd sg13_lv_pmos w=1u l=4u $ mirror diode
 xfs fall nbias vss vss sg13_lv_nmos w=1u l=40u $ rest current, 5 na
 xfm kick fall vdd vdd sg13_lv_pmos w=1u l=4u $ mirror, 5 na at rest
@@ -102,13 +102,15 @@ xkb heldbs kick vss vss sg13_hv_nmos w=1u l=0.45u $ clears latch b
 
 * common-gate comparators
 * The sensing devices are slightly narrower than the reference, so a conducting diode turns off
-* at a forward drop of about a millivolt, some 30 uA before its current ends. The spent latch
-* keeps it off, and the rest of the charge stays on the generator. A turn-off on a reverse drop
-* let rect discharge into the generator for hundreds of microseconds after every crest, because
-* the current passes zero at only 0.15 uA/us, and the sampled peak fell by tens of millivolts.
+* at a small forward drop, before its current ends. The spent latch keeps it off, and the rest
+* of the charge stays on the generator. A turn-off on a reverse drop let rect discharge into the
+* generator for hundreds of microseconds after every crest, because the current passes zero at
+* only 0.15 uA/us, and the sampled peak fell by tens of millivolts. With 3% the turn-off came at
+* about 1.5 mV, which is over 100 uA in a diode driven from a 3.3 V rect at the fast corner, and
+* the terminal then rose almost 0.2 V above rect after the turn-off near the crest.
 xref ref ref rect rect sg13_hv_pmos w=20u l=4u ng=10 $ shared reference, 0.7 mv sigma against each sense device
-xsa cmpa ref pega pega sg13_hv_pmos w=19.4u l=4u ng=10 $ 3% narrow, turns off near +1 mv
-xsb cmpb ref pegb pegb sg13_hv_pmos w=19.4u l=4u ng=10 $ 3% narrow, turns off near +1 mv
+xsa cmpa ref pega pega sg13_hv_pmos w=19.7u l=4u ng=10 $ 1.5% narrow, turns off near +0.7 mv
+xsb cmpb ref pegb pegb sg13_hv_pmos w=19.7u l=4u ng=10 $ 1.5% narrow, turns off near +0.7 mv
 
 * gate drivers on rect
 * The first stage is a plain inverter. The comparator's switched hysteresis unit and the
