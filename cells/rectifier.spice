@@ -20,8 +20,8 @@ xs2 cmpa sink vss vss sg13_hv_nmos w=4u l=40u $ comparator sink, 50 na
 xs3 cmpb sink vss vss sg13_hv_nmos w=4u l=40u $ comparator sink, 50 na
 
 * hysteresis
-* An armed comparator that is idle sinks half a unit more, so it turns on about 20 mV above
-* rect. A whole unit put the turn-on near 37 mV, because the hv devices' slope is about 48 mV
+* An armed comparator that is idle sinks half a unit more, so it turns on about 25 mV above
+* rect. A whole unit put the turn-on near 38 mV, because the hv devices' slope is about 48 mV
 * for each factor of e.
 xs5 ha sink vss vss sg13_hv_nmos w=2u l=40u $ hysteresis, half a unit, 25 na
 xha cmpa nota ha vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
@@ -32,10 +32,10 @@ xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
 * A diode that has conducted is held off until the other terminal swings high. Without this,
 * a diode that turns off with current left (offset, or rect pulled down by the power switch)
 * turns on again within microseconds and chatters to the end of the half-cycle.
-* The clamp sinks at most forty units, so only a forward drop of about 0.2 V outruns it, well
-* short of the drain junction into the well. Ten units were outrun at the fast corner by the
-* rise of a terminal after an early turn-off near its crest, up to 135 mV with rect close to
-* the peak, and the diode turned on twice in that half-cycle.
+* The clamp sinks at most forty units, so a forward drop of about 0.18 V outruns it, well short
+* of the drain junction into the well, however slowly rect falls. Ten units were outrun at the
+* fast corner by the rise of a terminal after an early turn-off near its crest (135 mV with
+* the sensing devices 3% narrow), and the diode turned on twice in that half-cycle.
 xda cmpa nota da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
 xdb da heldas db vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
 xdk db sink vss vss sg13_hv_nmos w=4u l=1u $ clamp limit, about forty units

@@ -68,23 +68,35 @@ Rectifier
 The PEG is rectified by two cross-coupled sg13_hv NMOS switches to ground and two sg13_hv PMOS diodes
 to ``rect``. Each diode is driven by a common-gate comparator supplied from ``rect``, which compares
 its PEG terminal with ``rect`` through a sensing device against a shared reference device. An armed
-comparator that is idle sinks a second 50 nA unit, so its diode turns on about 20 mV above ``rect``.
-The diode gate is pulled down through a 100 nA sink, so the turn-on takes about 2 us and the
-comparator has committed before the drop collapses.
+comparator that is idle sinks half a 50 nA unit more, so its diode turns on about 25 mV above
+``rect``. The diode gate is pulled down through a 100 nA sink, so the turn-on takes about 2 us and
+the comparator has committed before the drop collapses. The diode wells sit on ``rect``, so the body
+diodes charge an empty ``rect`` until the comparators run. The ``peak`` flag is a store-level signal
+that is high while neither diode conducts.
 
-The sensing devices are 3 % narrower than the reference. A conducting diode therefore turns off at a
-forward drop of about 1 mV, some 30 uA before its current ends, and the rest of the charge stays on
-the generator instead of flowing back out of ``rect``. A spent latch for each diode is set from the
+The sensing devices are 1.5 % narrower than the reference. A conducting diode therefore turns off
+at a forward drop of about 0.7 mV, shortly before its current ends, and the rest of the charge stays
+on the generator instead of flowing back out of ``rect``. A spent latch for each diode is set from the
 diode's own gate once it has turned on and is cleared when the other PEG terminal swings high. While
-it is set, the comparator is clamped off, so each diode conducts exactly once per half-cycle, even
-when the power switch pulls ``rect`` down during a conduction phase. The latch holds its state through
-a current-starved stage that slews its 20 fF at most 2.5 V/us, so a comparator trip cannot flip it
-within one solver step. The diode wells sit on ``rect``, so the body diodes charge an empty ``rect``
-until the comparators run. The ``peak`` flag is a store-level signal that is high while neither diode
-conducts.
+it is set, the comparator is clamped off, so a diode that turned off before its current ended does
+not turn on again in the same half-cycle. The latch holds its state through a
+current-starved stage that slews its 20 fF at most 2.5 V/us, so a comparator trip cannot flip it
+within one solver step.
+
+A terminal must not be left far above ``rect`` with its diode off, because the diode's drain
+junction into the well on ``rect`` would then conduct, and in silicon that junction is the emitter of
+a vertical PNP into the substrate. A fall of ``rect`` faster than about 2.5 V/ms clears both spent
+latches through a 2 pF capacitor and a current mirror on ``vdd``, and the comparator then turns a
+diode whose terminal is above ``rect`` on at its own threshold. The power switch pulls ``rect`` down
+at about 4 V/ms while tracking and at up to 30 V/ms at its first closure after the open interval.
+The clamp itself sinks at most about forty 50 nA units, so a forward drop of about 0.18 V outruns
+it however slowly ``rect`` falls. It sits above the rise of a terminal after its turn-off near the
+crest, which is largest with ``rect`` unloaded close to the peak.
 
 The rectifier's static load on ``rect`` is 0.12 uA at 3.3 V, and its largest conduction drop into a
-1.5 V load is 35 mV (``rectifier`` bench, typical corner, ``signoff sim`` on commit 6b1d575).
+1.5 V load is 22 mV. With ``rect`` held at 1.5 V a terminal rises at most 24 mV above ``rect`` with
+its gate off, and with ``rect`` pulled from 2.9 to 1.4 V at 30 V/ms just after a crest at most
+84 mV (``rectifier`` bench, typical corner, ``signoff sim`` on commit 6d7bf0f).
 
 Reset and start-up
 ~~~~~~~~~~~~~~~~~~
@@ -386,6 +398,22 @@ nothing.
      - 1
      - schematic
      - CI 9930d45
+   * - ``rectifier_forward_off``
+     - terminal above ``rect`` with its gate off, into 1.5 V and with ``rect`` pulled down at 30 V/ms
+     - <= 0.2 V
+     - 0.084 V
+     - 0.088 V
+     - 0.095 V
+     - schematic
+     - sim 6d7bf0f
+   * - ``rect_start_forward_off``
+     - terminal above ``rect`` with its gate off, start from empty after 5 ms
+     - <= 0.2 V
+     - 0.025 V
+     - 0.024 V
+     - 0.062 V
+     - schematic
+     - sim 6d7bf0f
    * - ``source_select``
      - selection correct, sources 100 mV apart
      - 100 %
