@@ -20,12 +20,13 @@ xs2 cmpa sink vss vss sg13_hv_nmos w=4u l=40u $ comparator sink, 50 na
 xs3 cmpb sink vss vss sg13_hv_nmos w=4u l=40u $ comparator sink, 50 na
 
 * hysteresis
-* An armed comparator that is idle sinks half a unit more, so it turns on about 25 mV above
-* rect. A whole unit put the turn-on near 38 mV, because the hv devices' slope is about 48 mV
-* for each factor of e.
-xs5 ha sink vss vss sg13_hv_nmos w=2u l=40u $ hysteresis, half a unit, 25 na
+* An armed comparator that is idle sinks a second unit, so it turns on near 38 mV above rect,
+* because the hv devices' slope is about 48 mV for each factor of e. Half a unit put the turn-on
+* at 25 mV, but the first driver stage then crossed so slowly at a turn-on that the solver
+* stopped there with rect held at 1.32 and 1.49 V.
+xs5 ha sink vss vss sg13_hv_nmos w=4u l=40u $ hysteresis unit, 50 na
 xha cmpa nota ha vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
-xs6 hb sink vss vss sg13_hv_nmos w=2u l=40u $ hysteresis, half a unit, 25 na
+xs6 hb sink vss vss sg13_hv_nmos w=4u l=40u $ hysteresis unit, 50 na
 xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
 
 * one conduction per half-cycle
