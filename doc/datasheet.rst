@@ -68,9 +68,9 @@ Rectifier
 The PEG is rectified by two cross-coupled sg13_hv NMOS switches to ground and two sg13_hv PMOS diodes
 to ``rect``. Each diode is driven by a common-gate comparator supplied from ``rect``, which compares
 its PEG terminal with ``rect`` through a sensing device against a shared reference device. An armed
-comparator that is idle sinks half a 50 nA unit more, so its diode turns on about 25 mV above
-``rect``. The diode gate is pulled down through a 100 nA sink, so the turn-on takes about 2 us and
-the comparator has committed before the drop collapses. The diode wells sit on ``rect``, so the body
+comparator that is idle sinks a second 50 nA unit, so its diode turns on about 38 mV above ``rect``.
+The diode gate is pulled down through a 100 nA sink, so the turn-on takes about 2 us and the
+comparator has committed before the drop collapses. The diode wells sit on ``rect``, so the body
 diodes charge an empty ``rect`` until the comparators run. The ``peak`` flag is a store-level signal
 that is high while neither diode conducts.
 
@@ -94,9 +94,9 @@ it however slowly ``rect`` falls. It sits above the rise of a terminal after its
 crest, which is largest with ``rect`` unloaded close to the peak.
 
 The rectifier's static load on ``rect`` is 0.12 uA at 3.3 V, and its largest conduction drop into a
-1.5 V load is 22 mV. With ``rect`` held at 1.5 V a terminal rises at most 24 mV above ``rect`` with
+1.5 V load is 35 mV. With ``rect`` held at 1.5 V a terminal rises at most 38 mV above ``rect`` with
 its gate off, and with ``rect`` pulled from 2.9 to 1.4 V at 30 V/ms just after a crest at most
-84 mV (``rectifier`` bench, typical corner, ``signoff sim`` on commit 6d7bf0f).
+94 mV (``rectifier`` bench, typical corner, ``signoff sim`` on commit b1147e7).
 
 Reset and start-up
 ~~~~~~~~~~~~~~~~~~
@@ -401,19 +401,19 @@ nothing.
    * - ``rectifier_forward_off``
      - terminal above ``rect`` with its gate off, into 1.5 V and with ``rect`` pulled down at 30 V/ms
      - <= 0.2 V
-     - 0.084 V
-     - 0.088 V
-     - 0.095 V
+     - 0.094 V
+     - 0.098 V
+     - 0.106 V
      - schematic
-     - sim 6d7bf0f
+     - sim b1147e7
    * - ``rect_start_forward_off``
      - terminal above ``rect`` with its gate off, start from empty after 5 ms
      - <= 0.2 V
-     - 0.025 V
-     - 0.024 V
+     - 0.038 V
+     - 0.036 V
      - 0.062 V
      - schematic
-     - sim 6d7bf0f
+     - sim b1147e7
    * - ``source_select``
      - selection correct, sources 100 mV apart
      - 100 %
