@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= 8
 FLOW_CORES ?= 2
 
-.PHONY: all rtl layout layout_png system logic flow model model_records peg_phase midpoint_sweep crossings rect_levels hold_curve datasheet_plots test clean
+.PHONY: all rtl layout layout_png system logic flow model model_records peg_phase peg_levels midpoint_sweep crossings rect_levels hold_curve datasheet_plots test clean
 
 all: rtl layout
 
@@ -46,6 +46,10 @@ flow:
 
 peg_phase: rtl layout
 	signoff sim sweeps/peg_phase.toml peg_phase --corner tt --samples 0 -D jobs=$(JOBS)
+
+# two whole-circuit runs at a time, each on one thread
+peg_levels: rtl layout
+	nice -n 10 python3 tools/peg_levels.py --jobs 2
 
 midpoint_sweep: rtl layout
 	python3 tools/midpoint.py --jobs $(JOBS)
