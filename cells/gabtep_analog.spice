@@ -21,5 +21,7 @@ xlatch set reset en vdd vss enable_latch
 
 * power switches
 xswteg teg sto sw_teg vhigh vdd vss nbias pbias power_switch wp=60u
-xswpeg rect sto sw_peg vhigh vdd vss nbias pbias power_switch wp=100u
+* The PEG switch is sized to pass a few times the harvest current. A wider switch drains the
+* PEG's own 0.2 uF through the conducting diode at each closure, and the diode's drop wastes it.
+xswpeg rect sto sw_peg vhigh vdd vss nbias pbias power_switch wp=20u
 .ends
