@@ -21,7 +21,8 @@ xlatch set reset en vdd vss enable_latch
 
 * power switches
 xswteg teg sto sw_teg vhigh vdd vss nbias pbias power_switch wp=60u
-* The PEG switch is sized to pass a few times the harvest current. A wider switch drains the
-* PEG's own 0.2 uF through the conducting diode at each closure, and the diode's drop wastes it.
-xswpeg rect sto sw_peg vhigh vdd vss nbias pbias power_switch wp=20u
+* The PEG switch is the narrowest that still pulls rect below the lower threshold against the
+* PEG's peak current with the store at 1.3 V. A wider one drains the PEG's own 0.2 uF through the
+* conducting diode at every closure, and the diode's drop wastes that charge.
+xswpeg rect sto sw_peg vhigh vdd vss nbias pbias power_switch wp=40u
 .ends
