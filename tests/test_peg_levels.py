@@ -96,7 +96,7 @@ class Collect(unittest.TestCase):
         self.assertEqual(len(runs), 6)
         self.assertFalse(runs[("slow", 3.3, 2.4)]["ended"])
         self.assertTrue(runs[("fast", 2.4, 2.0)]["ended"])
-        self.assertIn("Of the 6 runs, 5 reached their end.", text.replace("\n", " "))
+        self.assertIn("Of the 6 cases, 6 ran and 5 reached their end.", text.replace("\n", " "))
         self.assertIn("stopped at 22.962 ms", text)
 
     def test_timed_out_run(self):
@@ -114,11 +114,27 @@ class Collect(unittest.TestCase):
         self.assertEqual(peg_levels.status(run), "not finished within 30 minutes")
         self.assertIsNone(run["cpu_seconds"])
 
-    def test_missing_run_fails(self):
+    def test_missing_run_is_listed(self):
         with tempfile.TemporaryDirectory() as folder:
             out = Path(folder)
             self.write(out, peg_levels.cases()[0])
+            runs = peg_levels.collect(out)
+            text = peg_levels.page(runs, "'make peg_levels' of a test")
+        self.assertTrue(runs[peg_levels.cases()[0]]["ended"])
+        self.assertIsNone(runs[("fast", 2.4, 2.0)])
+        self.assertEqual(text.count("not run"), 5)
+        self.assertIn("Of the 6 cases, 1 ran and 1 reached their end.", text.replace("\n", " "))
+
+    def test_missing_folder_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(FileNotFoundError):
+                peg_levels.collect(Path(folder) / "none")
+
+    def test_foreign_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder)
+            self.write(out, ("tt", 3.0, 2.6))
+            with self.assertRaises(ValueError):
                 peg_levels.collect(out)
 
 

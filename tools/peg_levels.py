@@ -19,7 +19,7 @@ PAGE = "doc/peg_levels.rst"
 CORNERS = ("tt", "slow", "fast")
 CORNER_STORE = {"tt": 1.2, "slow": 1.1, "fast": 1.3}
 # PEG and TEG open-circuit voltages, the TEG low enough that the PEG is chosen
-LEVELS = ((2.4, 2.0), (3.3, 2.4))
+LEVELS = ((3.3, 2.4), (2.4, 2.0))
 INPUTS = ("cells", "rtl", "layout", "benches/peg_track.sp", "benches/peg_body.spice", "benches/peg_power.ctl",
           "benches/turn_ons.ctl", "benches/generators.spice", "sweeps/peg_levels.toml", "tools/peg_levels.py")
 RECORD = "made.txt"
@@ -62,7 +62,8 @@ def read_run(log_text, signoff_output=""):
 
 
 def cases():
-    return [(corner, peg, teg) for corner in CORNERS for peg, teg in LEVELS]
+    """Every run of the sweep, the tracked level at every corner first."""
+    return [(corner, peg, teg) for peg, teg in LEVELS for corner in CORNERS]
 
 
 def case_name(corner, peg, teg):
@@ -70,18 +71,19 @@ def case_name(corner, peg, teg):
 
 
 def collect(out):
-    """Runs under the sweep's folder, as {(corner, peg, teg): run}."""
-    runs = {}
+    """Runs under the sweep's folder, as {(corner, peg, teg): run}, with None for a case not run."""
+    runs = {case: None for case in cases()}
     for log in sorted(out.glob(f"*/spec/{BENCH}/*/run.log")):
         key = condition(log.parent.name)
-        if key in runs:
+        if key not in runs:
+            raise ValueError(f"run at {key} is not a case of the sweep")
+        if runs[key] is not None:
             raise ValueError(f"two runs at {key}")
         record = out / f"{log.parents[3].name}.out"
         output = record.read_text(errors="replace") if record.exists() else ""
         runs[key] = read_run(log.read_text(errors="replace"), output)
-    missing = [case_name(*case) for case in cases() if case not in runs]
-    if missing:
-        raise FileNotFoundError(f"no run log under {out} for {', '.join(missing)}")
+    if not out.is_dir():
+        raise FileNotFoundError(f"no sweep folder {out}")
     return runs
 
 
@@ -91,6 +93,8 @@ def parked(store, voc):
 
 
 def cell(run, name, digits):
+    if run is None:
+        return "none"
     # ngspice prints zeros for the measures of a stopped transient
     if run["stops"]:
         return "none, stopped"
@@ -102,6 +106,8 @@ def cell(run, name, digits):
 
 
 def status(run):
+    if run is None:
+        return "not run"
     if run["ended"]:
         return "reached its end"
     if run["timeout"]:
@@ -118,7 +124,7 @@ def rows(runs):
     for corner, peg, teg in cases():
         run = runs[(corner, peg, teg)]
         store = CORNER_STORE[corner]
-        cpu = f"{run['cpu_seconds']:.0f}" if run["cpu_seconds"] is not None else "not recorded"
+        cpu = f"{run['cpu_seconds']:.0f}" if run and run["cpu_seconds"] is not None else "not recorded"
         lines += [
             f"   * - {corner}",
             f"     - {peg:.2f}",
@@ -154,7 +160,8 @@ HEADER = [
 
 
 def page(runs, made):
-    ended = sum(run["ended"] for run in runs.values())
+    ended = sum(bool(run and run["ended"]) for run in runs.values())
+    made_runs = sum(run is not None for run in runs.values())
     paragraphs = [
         "The whole front end tracks the PEG from reset in the ``peg_track`` bench, with ``rect`` stated 50 mV "
         "below the PEG's open-circuit peak and the TEG at a lower open-circuit voltage, so that the PEG is chosen. "
@@ -165,7 +172,7 @@ def page(runs, made):
         f"``rect`` is tracked while the lower threshold ({LOWER:g} VOC/2) lies at least "
         f"{TRACKED_MARGIN * 1e3:.0f} mV above the store. Closer to the store the switch cannot pull ``rect`` "
         "down to the threshold, and ``rect`` parks just above the store. At 2.4 V this is the case at every "
-        f"corner. Of the {len(runs)} runs, {ended} reached their end.",
+        f"corner. Of the {len(runs)} cases, {made_runs} ran and {ended} reached their end.",
         "A run that stopped on \"timestep too small\", or that did not finish within the bench's 30 minutes, "
         "gives no figures, and its last column says which. CPU time is that of the run's signoff and ngspice "
         "processes.",
@@ -202,24 +209,49 @@ def simulate(root, case):
     return f"{name}: exit {process.returncode}, {cpu:.0f} CPU s"
 
 
+def finished(root, case):
+    """A run already made: its log reached an end, a stop or a time-out."""
+    name = case_name(*case)
+    record = root / OUT / f"{name}.out"
+    logs = list((root / OUT / name).glob(f"spec/{BENCH}/*/run.log"))
+    if not record.exists() or len(logs) != 1:
+        return False
+    run = read_run(logs[0].read_text(errors="replace"), record.read_text(errors="replace"))
+    return run["ended"] or bool(run["stops"]) or bool(run["timeout"])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, help="runs at a time, one ngspice process each")
     parser.add_argument("--collect", action="store_true", help="write the page from runs already made")
+    parser.add_argument("--resume", action="store_true", help="keep the runs already made and run the rest")
+    parser.add_argument("--cases", help="run only these cases, such as slow_peg_voc_3.3_teg_voc_2.4,tt_peg_voc_2.4_teg_voc_2")
     arguments = parser.parse_args()
     if arguments.jobs < 1:
         raise ValueError("--jobs must be at least 1")
+    chosen = arguments.cases.split(",") if arguments.cases else [case_name(*case) for case in cases()]
+    if unknown := sorted(set(chosen) - {case_name(*case) for case in cases()}):
+        raise ValueError(f"no case named {', '.join(unknown)}")
     if not arguments.collect:
         (ROOT / OUT).mkdir(parents=True, exist_ok=True)
-        (ROOT / OUT / RECORD).write_text(made("make peg_levels", INPUTS) + "\n")
+        command = "make peg_levels" if not (arguments.resume or arguments.cases) else " ".join(
+            ["python3 tools/peg_levels.py"] + (["--resume"] if arguments.resume else [])
+            + ([f"--cases {arguments.cases}"] if arguments.cases else []))
+        # the page names every session that made its runs, each with the tree as it was at its start
+        record = ROOT / OUT / RECORD
+        earlier = record.read_text() if (arguments.resume or arguments.cases) and record.exists() else ""
+        record.write_text(earlier + made(command, INPUTS) + "\n")
+        queue = [case for case in cases() if case_name(*case) in chosen
+                 and not (arguments.resume and finished(ROOT, case))]
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            for line in pool.map(lambda case: simulate(ROOT, case), cases()):
+            for line in pool.map(lambda case: simulate(ROOT, case), queue):
                 print(line, flush=True)
     runs = collect(ROOT / OUT)
-    (ROOT / PAGE).write_text(page(runs, (ROOT / OUT / RECORD).read_text().strip()))
-    stopped = [key for key, run in runs.items() if not run["ended"]]
-    print(f"{len(runs)} runs, {len(stopped)} did not reach their end; table in {PAGE}")
-    return 1 if stopped else 0
+    sessions = (ROOT / OUT / RECORD).read_text().splitlines()
+    (ROOT / PAGE).write_text(page(runs, " and ".join(sessions)))
+    failed = [key for key, run in runs.items() if not (run and run["ended"])]
+    print(f"{len(runs)} cases, {len(failed)} not run or not at their end; table in {PAGE}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
