@@ -105,6 +105,11 @@ def cell(run, name, digits):
     return "not printed"
 
 
+def turn_ons(run):
+    fewest, most = cell(run, "turn_ons_min", 0), cell(run, "turn_ons_max", 0)
+    return f"{fewest} to {most}" if run and run["ended"] else fewest
+
+
 def status(run):
     if run is None:
         return "not run"
@@ -134,7 +139,7 @@ def rows(runs):
             f"     - {cell(run, 'peg_power_pct', 2)}",
             f"     - {cell(run, 'peg_midpoint_error_pct', 2)}",
             f"     - {cell(run, 'source_ok', 0)}",
-            f"     - {cell(run, 'turn_ons_min', 0)} to {cell(run, 'turn_ons_max', 0)}",
+            f"     - {turn_ons(run)}",
             f"     - {cpu}",
             f"     - {status(run)}",
         ]
