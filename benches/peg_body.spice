@@ -22,4 +22,4 @@ vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 
 .option method=gear reltol=1e-4 chgtol=1e-17
 .save v(voc) v(rect) v(sto) v(teg) i(vstopin) v(xdut.sel) v(xdut.sw_peg) v(xdut.sw_teg)
-+ v(xdut.xanalog.xrect.gatea) v(xdut.xanalog.xrect.gateb) v(xdut.en)
++ v(xdut.xanalog.xrect.gatea) v(xdut.xanalog.xrect.gateb) v(xdut.en) v(pega) v(pegb)

@@ -31,8 +31,15 @@ let gate_b = v(xdut.xanalog.xrect.gateb)
 let rail = v(rect)
 let first_window = 8.85m
 let windows = 2
+
+* terminals above rect with their gates off, from the end of reset
+let term_a = v(pega)
+let term_b = v(pegb)
+let fwd_from = 0.1m
+let fwd_to = window_end
 .endc
 .include benches/turn_ons.ctl
+.include benches/forward_off.ctl
 .control
 echo "peg_power_pct = $&peg_power_pct"
 echo "peg_midpoint_error_pct = $&peg_midpoint_error_pct"
@@ -40,4 +47,5 @@ echo "rect_sampled_v = $&rect_sampled"
 echo "source_ok = $&source_ok"
 echo "turn_ons_max = $&turn_ons_max"
 echo "turn_ons_min = $&turn_ons_min"
+echo "fwd_off_max_v = $&fwd_off_max_v"
 .endc
