@@ -47,9 +47,9 @@ flow:
 peg_phase: rtl layout
 	signoff sim sweeps/peg_phase.toml peg_phase --corner tt --samples 0 -D jobs=$(JOBS)
 
-# two whole-circuit runs at a time, each on one thread
+# JOBS whole-circuit runs at a time, each on one thread
 peg_levels: rtl layout
-	nice -n 10 python3 tools/peg_levels.py --jobs 2
+	python3 tools/peg_levels.py --jobs $(JOBS)
 
 midpoint_sweep: rtl layout
 	python3 tools/midpoint.py --jobs $(JOBS)

@@ -37,14 +37,11 @@ xhb cmpb notb hb vss sg13_hv_nmos w=1u l=0.45u $ switch, open while conducting
 * of the drain junction into the well, however slowly rect falls. Ten units were outrun at the
 * fast corner by the rise of a terminal after an early turn-off near its crest (135 mV with
 * the sensing devices 3% narrow), and the diode turned on twice in that half-cycle.
-* The spent switch sits next to the comparator, so the node below it is held at vss through the
-* limit while the diode idles. With the order reversed that node floated at a slow turn-on, followed
-* cmpa through the first driver's threshold, and the solver stopped there.
-xdb cmpa heldas da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
-xda da nota db vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
+xda cmpa nota da vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
+xdb da heldas db vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
 xdk db sink vss vss sg13_hv_nmos w=4u l=1u $ clamp limit, about forty units
-xdd cmpb heldbs dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
-xdc dc notb dd vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
+xdc cmpb notb dc vss sg13_hv_nmos w=1u l=0.45u $ clamp, only while off
+xdd dc heldbs dd vss sg13_hv_nmos w=1u l=0.45u $ clamp, only once spent
 xdl dd sink vss vss sg13_hv_nmos w=4u l=1u $ clamp limit, about forty units
 
 * spent latches, set once the diode gate is low, cleared by the other terminal

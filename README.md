@@ -131,7 +131,8 @@ row on the block alone, and every whole-circuit bench simulates both from their 
 Sweeps too long for the test command are make targets that write their results into `doc/`:
 `make peg_phase` (the PEG phase against the open interval), `make midpoint_sweep` (window power and
 midpoint against VOC and the store range), `make crossings` (the benches at crossed corners),
-`make rect_levels` (the rectifier alone with `rect` held at 1.20 to 1.65 V, at `CORNER`) and
+`make rect_levels` (the rectifier alone with `rect` held at 1.20 to 1.65 V, at `CORNER`), `make peg_levels`
+(the whole circuit tracking the PEG at 2.4 and 3.3 V at every corner) and
 `make hold_curve` (the held level over the hold at the fast corner, into `doc/records`). `JOBS=N`
-sets how many runs of the first two and of `rect_levels` go at once. `make datasheet_plots` draws
+sets how many runs of the first two, of `rect_levels` and of `peg_levels` go at once. `make datasheet_plots` draws
 the datasheet's curves in `doc/img` from the records in `doc/records`.
