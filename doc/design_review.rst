@@ -56,8 +56,10 @@ and is closed by the fix shown, unless the last column says otherwise.
      - Slow corner, store 1.1 V, Ron 2 kOhm, TEG 2.6 V. The switch cannot pull the node below the
        lower threshold, so the source parks 4.9% below its maximum-power voltage.
      - medium
-     - Ron is at most 0.6 kOhm (TEG) and 0.4 kOhm (PEG), the enable comparators take at most
-       1.5 us, and the tracked range is stated as VL >= Vstore + 50 mV.
+     - Ron is at most 0.6 kOhm for the TEG switch. The PEG switch is 0.3 to 0.5 kOhm, the
+       narrowest that still pulls ``rect`` under the lower threshold against the PEG's 0.3 mA peak
+       with the store at 1.3 V (review of the drawn core, finding 3). The enable comparators take at
+       most 1.5 us, and the tracked range is stated as VL >= Vstore + 50 mV.
      - ``trim`` at 3.0 and 3.3 V, and ``make midpoint_sweep`` over 2.4 to 3.3 V (every tracked
        case ran to its end; the parked cases are listed as open)
    * - 6
@@ -194,3 +196,95 @@ schematic and typical unless a corner is named.
        from their capacitance extraction in every bench of the whole circuit.
      - ``signoff/sample_hold.toml`` and ``signoff/enable_comparator.toml``, with their layout
        fault
+
+Review of the drawn core
+------------------------
+
+The circuit with the sample-and-hold and the enable comparators drawn was read as committed and run
+from a clean clone, with further whole-circuit cases run through ``signoff sim`` and rerun with more
+nodes saved. Its findings and their state are below. A finding marked open stands in the pending
+list with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - TEG 2.4 V, store 1.3 V. The TEG parks on the store, and the power switch carries 58 uA at a 26
+       to 30 mV drop, exactly at its forward detector's threshold. Each gate edge kicks the floating
+       well, the detector's body, by 0.25 to 0.3 V, and the switch toggles every 220 to 270 ns or the
+       run stops.
+     - critical
+     - The detector sinks a second unit only while the switch is open, so the switch closes at
+       about 44 mV and opens near zero current. The detector pair sits on its own sources, and the
+       well is tied to the source while the switch is closed, with 1 pF on it.
+     - the project's rows ``parked_closures`` at every corner, ``switch_ramp_closures``,
+       ``switch_hysteresis`` and ``switch_off_threshold``, the last two also over 10 mismatch
+       samples; ``startup`` at every crossing and ``make midpoint_sweep``
+   * - 2
+     - ``peg_system`` with the PEG at 3.3 V and the TEG at 2.4 V stops at the slow corner.
+     - high
+     - Open. The stop was found at a diode's slow turn-on, where the 1 fF node between the spent
+       clamp's series switches followed the comparator's output. Swapping that order moved a stop to
+       the typical corner, and was taken back. ``peg_track`` at the fast corner stops at the lower
+       enable comparator's trip.
+     - ``peg_track`` at every corner with the PEG at 3.0 V, and ``make peg_levels`` at 2.4 and 3.3 V
+       at every corner (``doc/peg_levels.rst``)
+   * - 3
+     - The whole circuit harvests 93.6 % of the PEG's power against 99.4 to 99.8 % for the rectifier
+       alone. Each PEG switch closure pulls ``rect`` and the PEG's own 0.2 uF down through the
+       conducting diode at 1.7 mA, about 20 times a cycle, and the turn-on sits 35 to 38 mV above
+       ``rect``.
+     - high
+     - The PEG switch is 40 um (about 1 mA per closure). The turn-on threshold stays at 38 mV, because
+       a smaller hysteresis unit stopped the solver at slow crossings of the first driver stage. The
+       gap to the rectifier bench is open.
+     - ``peg_system`` over four PEG cycles at the typical corner (locked row ``peg_harvest``) and
+       ``peg_track`` at every corner (``peg_harvest_every_corner``)
+   * - 4
+     - ``make peg_phase`` decides in 18 of 24 cases, and the worst margin is 4.82 mV against 5.6 mV.
+     - high
+     - Open.
+     - ``make peg_phase`` and the rows ``peg_phase``, ``peg_phase_margin`` and
+       ``peg_phase_rect_idle_load``
+   * - 5
+     - The select comparator's decision stage is not regenerative, and below about 0.25 mV of input
+       ``cmp`` rests between levels.
+     - medium
+     - Open.
+     - ``select``
+   * - 6
+     - At the middle trim code the midpoint reads 1.7 to 2.0 % low at the corners and down to 3.7 %
+       under mismatch, and the trim search picks codes 9 to 13.
+     - medium
+     - The /8 taps sit 2 % above an exact eighth, so code 8 lies near the middle of the loop's spread.
+     - ``trim`` (``untrimmed_midpoint``) and the project's row ``trim_headroom`` over 10 mismatch
+       samples
+   * - 7
+     - CI takes 47 minutes, 76 % of it in whole-circuit runs at three corners, and the longest runs
+       start late.
+     - high
+     - Open.
+     - CI's log of each run's wall time
+   * - 8
+     - ``system_alone`` runs at a relative tolerance of 1e-3, where the enable latch has flipped with
+       no input; the select bench's fast sample 30 stops inside the PEG divider; the datasheet gave
+       the rectifier's turn-off on a reverse drop; ``tools/crossings.py`` compares figures with the
+       locked limits.
+     - medium
+     - The datasheet gives the turn-off at a forward drop of about 0.7 mV. The rest is open.
+     - ``system_alone``, ``select`` with its mismatch samples, ``make crossings``
+   * - 9
+     - With the PEG chosen, the power switch's first closure after the open interval pulls ``rect``
+       from 2.95 to 1.39 V in 140 us while a diode's spent clamp holds it off, and the terminal sits
+       up to 0.78 V above ``rect``, forward-biasing the PMOS drain into its well.
+     - critical
+     - A fall of ``rect`` faster than about 2.5 V/ms clears both spent latches, and the clamp sinks at
+       most about forty units, so a forward drop of about 0.18 V outruns it.
+     - the project's rows ``rectifier_forward_off`` (with ``rect`` pulled down at 30 V/ms),
+       ``rect_start_forward_off`` and ``peg_forward_off``, each at every corner and under 0.2 V

@@ -326,3 +326,77 @@ same way, so the taps now sit 2 % above /8 (the lower end of the string is 0.92 
 0.855 unit, with the string's total unchanged) and code 8 lies near the middle of the loop's spread.
 The project's row ``trim_headroom`` holds at least two steps to either end over the ten mismatch
 samples.
+
+Spent clamp held a diode off under a falling rect
+-------------------------------------------------
+
+With the PEG chosen, the power switch's first closure after the open interval pulled ``rect`` from
+2.95 to 1.39 V in 140 us while a terminal was near its crest. The spent latch of that terminal's
+diode was set and its clamp held the comparator's output at ground, so the diode stayed off and the
+terminal rose up to 0.78 V above ``rect``, forward-biasing the PMOS drain into its well. The
+reference branch followed ``rect`` within about 30 mV, so the clamp and not the reference was the
+cause. A rectifier deck that pulls ``rect`` from 2.9 to 1.4 V at 30 V/ms just after a crest read
+0.911 V at the typical corner on e0a0a18. A 2 pF capacitor from ``rect`` into a current mirror on
+``vdd`` now clears both spent latches when ``rect`` falls faster than about 2.5 V/ms, and the clamp
+sinks at most about forty 50 nA units, so a forward drop of about 0.18 V outruns it however slowly
+``rect`` falls. The same deck reads 0.094 V (``signoff sim`` on b1147e7).
+
+Clamp limit outrun at the fast corner
+-------------------------------------
+
+A clamp limited to ten units was outrun in ``rect_start`` at the fast corner (two turn-ons in a
+half-cycle and 0.135 V of forward voltage), because with the sensing devices 3 % narrow a diode
+driven from 3.3 V turned off with over 100 uA left, and the terminal then rose up to 0.2 V near the
+crest. The limit is forty units and the sensing devices are 1.5 % narrow, which gives one turn-on and
+0.062 V there.
+
+Half-unit hysteresis in the rectifier
+-------------------------------------
+
+Halving the rectifier comparator's hysteresis unit brought the turn-on from 38 to 25 mV above
+``rect``, but ``make rect_levels CORNER=tt`` then stopped at 1.32 and 1.49 V at a slow crossing of the
+first driver stage, and the unit went back to a whole one. Three quarters of a unit ran only in a
+start-up deck. The turn-on stays at 38 mV and is listed as open.
+
+Floating node in the spent clamp
+--------------------------------
+
+Whole-circuit PEG runs stopped with "timestep too small" at a diode's slow turn-on, while the three
+repaired blocks were being merged: ``peg_track`` at the slow corner at 15.643 ms with the PEG at
+3.0 V, the same case with 3.3 V at 15.683 ms, and ``peg_system`` at the typical corner at 28.133 ms.
+The saved nodes showed the terminal 31 to 35 mV above ``rect`` and ``cmpa`` rising through 0.47 to
+0.55 V at 0.2 to 0.3 V/us, while the 1 fF node between the clamp's two series switches followed it,
+because the lower switch was near cut-off and the upper one was held off. Swapping the clamp's
+series order, so that the spent switch sits at the comparator and holds the node below it at
+ground, let ``rect_levels`` at the slow corner at 1.53 V and ``peg_track`` at the slow corner run to
+their end, but ``peg_track`` at the typical corner then stopped at 9.37 ms at diode B's slow turn-on,
+with ``cmpb`` passing 0.47 V and no fast node among the saved ones (``signoff sim`` on cab31e8). The
+order went back to that of b1147e7. The loop at a slow turn-on is not found, and the stops that
+remain are listed as open.
+
+Stop at the lower enable comparator's trip
+------------------------------------------
+
+``peg_track`` at the fast corner stops with "timestep too small" at 18.461 ms (``signoff sim`` on
+fb1c394). The deck rerun with every node saved from 18.35 ms shows the PEG switch closed and pulling
+``rect`` down from 1.51 to 1.415 V with diode A conducting, ``tap4`` reaching the lower threshold,
+and the drawn lower enable comparator tripping: its mirror output ``x`` rising from 0.04 to 0.15 V
+and its second stage's output ``o2`` falling from 1.33 to 1.23 V, faster at every step, when a 2 us
+step is followed by a failed one. No node outside that comparator moves by more than 1.5 mV in that
+step. With every block simulated from its schematic (``signoff sim --schematic``) the same case runs
+to its end, with 97.04 % PEG power, 0.111 V of forward voltage and one turn-on in every half-cycle,
+so the stop follows the drawn comparator's extraction. That extraction gives every net some
+femtofarads, and its devices match the schematic's, beside two dummies tied to the tail. The loop at
+that edge is not found, and the fast corner's PEG rows are listed as open.
+
+PEG closures drained the PEG's own capacitance
+----------------------------------------------
+
+With a 100 um PEG switch, each closure pulled ``rect`` and, through the conducting diode, the PEG's own
+0.2 uF down together at 1.7 mA, and the whole circuit harvested 93.6 % against 99.4 to 99.8 % for the
+rectifier alone. A 20 um switch (Ron 730 to 980 ohm) cut the closures from 20 to 4 per cycle but
+parked at the PEG's peak current with the store at 1.3 V, with fewer than three closures per cycle,
+and 10 um was worse. The switch is 40 um (375, 503 and 300 ohm at the typical, slow and fast corners),
+the narrowest that still pulls ``rect`` under the lower threshold against the PEG's 0.3 mA peak with
+the store at 1.3 V. A closure draws about 1 mA against 1.9 mA before, and ``peg_system`` reads
+96.59 % over four cycles at the typical corner (``signoff sim`` on d23732e).
