@@ -386,8 +386,16 @@ step is followed by a failed one. No node outside that comparator moves by more 
 step. With every block simulated from its schematic (``signoff sim --schematic``) the same case runs
 to its end, with 97.04 % PEG power, 0.111 V of forward voltage and one turn-on in every half-cycle,
 so the stop follows the drawn comparator's extraction. That extraction gives every net some
-femtofarads, and its devices match the schematic's, beside two dummies tied to the tail. The loop at
-that edge is not found, and the fast corner's PEG rows are listed as open.
+femtofarads, and its devices match the schematic's, beside two dummies tied to the tail. Rerun with
+a largest step of 0.2 us instead of the bench's 2 us, the same deck passes that edge: ``reset``
+crosses 0.6 V at 18.46341 ms, the enable latch's output crosses the sequencer's input threshold 30
+ns later, and the sequencer opens the PEG switch 11 ns after that, through its logic bridges. ``o2``
+rests near 0.67 V for about 0.5 us there, held by its 1.2 fF of extracted coupling to the output,
+and no node of that chain swings back by more than 18 mV. The failed 2 us step spans that chain,
+whose latch edge is an event of the sequencer's co-simulation, and the bench's log warns twice, at
+6.76 and 10.04 ms, that the XSPICE time is behind the co-simulation's, while the finer run gives no
+such warning. No loop of the circuit is found at that edge, and no cause in the solver is shown
+either, so the fast corner's PEG rows are listed as open.
 
 PEG closures drained the PEG's own capacitance
 ----------------------------------------------
