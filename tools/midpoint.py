@@ -8,8 +8,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from crossings import parse_figures, stops
-from runs import made
+from runs import made, read_sweep_run
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "sweeps/midpoint.toml"
@@ -30,11 +29,8 @@ RECORD = "made.txt"
 LOWER = 0.95
 TRACKED_MARGIN = 0.05
 FIGURES = ("teg_window_power_pct", "midpoint_error_pct", "source_ok", "latch_flips_uncaused")
-END = "Simulation executed from .control section"
 FOLDER = re.compile(r"^(tt|slow|fast)((?:_(?:teg_voc|vdd)_[-+.\deE]+)*)$")
-EMPTY = re.compile(r"^\w+\s*=\s*$")
 SETTING = re.compile(r"_(teg_voc|vdd)_([-+.\deE]+)")
-TIMED_OUT = re.compile(r"had not finished after (\d+) minutes")
 
 
 def condition(folder_name):
@@ -50,20 +46,7 @@ def condition(folder_name):
 
 def read_run(log_text, signoff_output=""):
     """Figures of one run and where it stopped; a run without its figures and end is never a pass."""
-    stopped = stops(log_text)
-    # a stopped run echoes its figures empty, which counts as not printed
-    printed = "\n".join(line for line in log_text.splitlines() if not EMPTY.match(line.strip()))
-    figures = parse_figures(printed)
-    values = {}
-    for name in FIGURES:
-        if name in figures:
-            if len(figures[name]) != 1:
-                raise ValueError(f"{name} printed {len(figures[name])} times")
-            values[name] = figures[name][0]
-    ended = END in log_text and not stopped and len(values) == len(FIGURES)
-    timeout = TIMED_OUT.search(signoff_output)
-    return {"values": values, "stops": stopped, "ended": ended,
-            "timeout": int(timeout.group(1)) if timeout and not ended else None}
+    return read_sweep_run(log_text, signoff_output, FIGURES)
 
 
 def cases():

@@ -1,6 +1,9 @@
 import datetime
+import re
 import subprocess
 from pathlib import Path
+
+from crossings import parse_figures, stops
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,3 +21,29 @@ def made(command, inputs=TREE):
     changed = sorted(line[3:] for line in status.splitlines() if line.strip())
     tree = f"commit {commit}" + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
     return f"'{command}' of {date} on {tree}"
+
+
+END = "Simulation executed from .control section"
+EMPTY = re.compile(r"^\w+\s*=\s*$")
+TIMED_OUT = re.compile(r"had not finished after (\d+) minutes")
+CPU = re.compile(r"^cpu_seconds = ([.\d]+)$", re.MULTILINE)
+
+
+def read_sweep_run(log_text, signoff_output, names):
+    """Figures of one sweep run and where it stopped; a run without its figures and end is never a pass."""
+    stopped = stops(log_text)
+    # a stopped run echoes its figures empty, which counts as not printed
+    printed = "\n".join(line for line in log_text.splitlines() if not EMPTY.match(line.strip()))
+    figures = parse_figures(printed)
+    values = {}
+    for name in names:
+        if name in figures:
+            if len(figures[name]) != 1:
+                raise ValueError(f"{name} printed {len(figures[name])} times")
+            values[name] = figures[name][0]
+    ended = END in log_text and not stopped and len(values) == len(names)
+    timeout = TIMED_OUT.search(signoff_output)
+    cpu = CPU.search(signoff_output)
+    return {"values": values, "stops": stopped, "ended": ended,
+            "timeout": int(timeout.group(1)) if timeout and not ended else None,
+            "cpu_seconds": float(cpu.group(1)) if cpu else None}
