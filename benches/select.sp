@@ -8,6 +8,9 @@ xbias vdd 0 pbias nbias bias
 vteg tegsrc 0 {vteg}
 rteg tegsrc teg 20k
 cteg teg 0 47n
+* stated, as rect is: the operating point of the two rhigh strings can land away from the source
+* (teg at 2.995 V against 2.9 V in a fast mismatch sample), and 20k into 47n takes 1 ms to correct it
+.ic v(teg)={vteg}
 xdteg teg teg4 teg8 0 0 0 vdd vhigh vdd 0 divider
 
 * rectified peg node at its peak

@@ -408,3 +408,17 @@ and 10 um was worse. The switch is 40 um (375, 503 and 300 ohm at the typical, s
 the narrowest that still pulls ``rect`` under the lower threshold against the PEG's 0.3 mA peak with
 the store at 1.3 V. A closure draws about 1 mA against 1.9 mA before, and ``peg_system`` reads
 96.59 % over four cycles at the typical corner (``signoff sim`` on d23732e).
+
+Select bench's operating point away from its sources
+----------------------------------------------------
+
+In CI on 783a800, two fast mismatch samples of the ``select`` bench decided wrongly: sample 9 with the
+TEG at 2.9 V and the PEG at 3.0 V read 0.17 mV between the taps, and sample 19 with 3.2 and 3.3 V read
+26 mV the wrong way. Their logs show singular-matrix warnings at the internal nodes of the dividers'
+rhigh units and an operating point found by gmin stepping with ``teg`` at 2.995 V against its 2.9 V
+source, and in the second case ``teg`` at 1.18 V and ``rect`` at 1.20 V in spite of its stated 3.3
+V. Behind 20 kOhm into 47 nF, ``teg`` takes about 1 ms to correct such a start, and the decision
+comes at 110 us. The bench now states ``teg`` at its source, as it states ``rect``, and all 90
+samples decide correctly with at least 11.3 mV between the taps (``signoff sim ... select --samples
+30`` at each corner on 3e17bad with that change); fast sample 30, which stopped inside the PEG
+divider before, runs to its end.
