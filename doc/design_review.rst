@@ -229,10 +229,12 @@ list with its figure.
    * - 2
      - ``peg_system`` with the PEG at 3.3 V and the TEG at 2.4 V stops at the slow corner.
      - high
-     - Open. The stop was found at a diode's slow turn-on, where the 1 fF node between the spent
-       clamp's series switches followed the comparator's output. Swapping that order moved a stop to
-       the typical corner, and was taken back. ``peg_track`` at the fast corner stops at the lower
-       enable comparator's trip.
+     - Partly open. With the PEG at 3.3 V the one-cycle PEG bench now runs to its end at every
+       corner (``make peg_levels`` on 3e17bad). Other stops remain: at a diode's
+       regenerative turn-on (``peg_system`` at the typical corner at 40.644 ms), at the lower enable
+       comparator's trip (``peg_track`` at the fast corner at 18.461 ms) and with the PEG at 2.4 V at
+       the typical corner (3.947 ms). Swapping the spent clamp's series switches moved a stop to the
+       typical corner, and was taken back.
      - ``peg_track`` at every corner with the PEG at 3.0 V, and ``make peg_levels`` at 2.4 and 3.3 V
        at every corner (``doc/peg_levels.rst``)
    * - 3
@@ -242,8 +244,11 @@ list with its figure.
        ``rect``.
      - high
      - The PEG switch is 40 um (about 1 mA per closure). The turn-on threshold stays at 38 mV, because
-       a smaller hysteresis unit stopped the solver at slow crossings of the first driver stage. The
-       gap to the rectifier bench is open.
+       a smaller hysteresis unit stopped the solver at slow crossings of the first driver stage.
+       Over one PEG cycle the whole circuit reads 97.99 % at the typical corner and 96.75 % at the
+       slow one (``peg_track`` logs of CI on 783a800), 1.8 and 3.1 points under the rectifier bench,
+       and over four cycles 96.59 % on d23732e; in CI on 783a800 the four-cycle run stopped at
+       40.644 ms (finding 2). The gap to the rectifier bench is open.
      - ``peg_system`` over four PEG cycles at the typical corner (locked row ``peg_harvest``) and
        ``peg_track`` at every corner (``peg_harvest_every_corner``)
    * - 4

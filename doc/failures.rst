@@ -422,3 +422,25 @@ comes at 110 us. The bench now states ``teg`` at its source, as it states ``rect
 samples decide correctly with at least 11.3 mV between the taps (``signoff sim ... select --samples
 30`` at each corner on 3e17bad with that change); fast sample 30, which stopped inside the PEG
 divider before, runs to its end.
+
+Stop at a diode's slow turn-on in the four-cycle PEG run
+--------------------------------------------------------
+
+In CI on 783a800, ``peg_system`` at the typical corner stopped with "timestep too small" at 40.644
+ms, in its third PEG cycle, so the locked row ``peg_harvest`` and the second period's source choice
+got no figure. The deck rerun with every node saved from 40.5 ms shows the PEG switch open between
+two closures, ``rect`` at 1.432 V and ``pega`` rising 36 mV above it, and ``cmpa`` rising from 0.07
+to 0.44 V over the last 10 us, faster at every step, with ``ha`` and ``da`` following it through
+their closed switches and ``nota`` not yet moved: the comparator's regenerative turn-on, just before
+the first driver stage flips and removes the hysteresis unit. ``make rect_levels`` at the typical
+corner stops the same way at 1.40 V (15.547 ms, ``cmpa`` at 0.45 V, ``pega`` 36 mV above ``rect``),
+in 14 s of CPU. On that case, each of four small changes on a scratch copy ran to the end with one
+turn-on in every half-cycle: the clamp's first switch held off, 20 fF on ``da``, 20 fF on ``ha``,
+and 20 fF more on ``cmpa``; so did the same deck with its saved nodes starting at 15.54 ms. The
+``peg_system`` deck itself, rerun with a largest step of 0.2 us instead of the bench's 2 us, ran
+past 40.7 ms: there the turn-on came at 40.673 ms, ``cmpa`` passed 0.5 V, ``nota`` fell within 50
+ns, and the diode's gate fell below half of ``rect`` within 1 us, while ``da`` was left floating at
+0.46 V for about 1.5 us until the spent latch set. The stop therefore follows the exact step
+sequence through that edge. No change was taken into the design on one case, and the finer step took
+30 minutes of CPU against 16 for the same 40.7 ms. The four-cycle run's best figure is 96.59 % on
+d23732e, before the rectifier of b1147e7 was merged.
