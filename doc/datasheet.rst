@@ -710,7 +710,7 @@ made them.
 
    TEG window power and midpoint error against VOC. The lines are the model at each corner, with its
    parked points open. The crosses are the transistor runs of the recorded midpoint sweep (``make
-   midpoint_sweep`` on commit dbf1f0f, core extracted) that reached their end with the TEG connected.
+   midpoint_sweep`` on commit 3e17bad, core extracted) that reached their end with the TEG connected.
    In the parked region the model's midpoint follows the switch and the store, not the trim.
 
 .. figure:: img/period_power.png
@@ -771,10 +771,12 @@ the source parks at the store voltage plus the switch drop. By hand analysis it 
 A parked switch stays closed, because its forward detector opens it only as its current runs out
 (see the power switch). With a 2.4 V TEG parked on a 1.3 V store the ``parked`` bench counts no
 closure in its 1 ms window at any corner, and the switch carries 54 uA at 11 to 14 mV of drop. The
-start-up bench runs to its end at the four corner crossings and at the three corners. The midpoint
-sweep's parked cases date from before this detector (commit dbf1f0f), when 7 of the 8 stopped or did
-not finish and the one that ended (slow corner, store at 1.1 V) chose the wrong source, and they
-have not been run again.
+start-up bench runs to its end at the three corners and at the four corner crossings, with its first
+closure at 6.35 ms (``signoff sim sweeps/crossings.toml startup`` on commit 9a367c2). In ``make
+midpoint_sweep`` on commit 3e17bad, 7 of the 8 parked cases ran to their end with 99.05 to 99.98 %
+window power; the slow case with the store at 1.1 V and VOC at 2.4 V stopped with "timestep too
+small" at 7.23 ms. Where the switch stays closed the sweep reads the source choice as 0, because its
+measure waits for a third closure.
 
 Store upper limit
 ~~~~~~~~~~~~~~~~~
@@ -782,47 +784,61 @@ Store upper limit
 The store's upper limit must be held by the system load. If the store rises past the lower
 threshold, the switch stays closed and the store follows the source, which would overstress the
 sg13_lv control. No store-high stop is part of this release. A whole-circuit run with the store at
-1.31 V, just above the range, tracked the TEG at 99.86 % with a midpoint error of -1.62 %.
+1.31 V, just above the range, tracked the TEG at 99.88 % with a midpoint error of +0.16 % (``make
+midpoint_sweep`` on commit 3e17bad).
 
 Open items
 ~~~~~~~~~~
 
-The items below are not met or not built. Each stands in ``signoff/pending``, which the test command
-prints.
+The items below are not met or not built. Each stands in ``signoff/pending``, with its figures and
+the run that gave them, and the test command prints that list.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - source selection under mismatch
-     - 89 of 90 samples decide correctly (margin 9.3 to 12.1 mV). Fast sample 30 stops with
-       "timestep too small" 25 ns after the strobe edge inside the PEG divider's rhigh string.
+   * - PEG harvest over four cycles
+     - ``peg_system`` stopped with "timestep too small" at 40.644 ms at a diode's regenerative
+       turn-on, so ``peg_harvest`` and the second period's source choice have no figure from the CI
+       run. The best four-cycle figure is 96.59 % on commit d23732e.
+   * - PEG rows at the fast corner
+     - ``peg_track`` at the fast corner stops at 18.461 ms at the lower enable comparator's trip, so
+       the rows ``peg_harvest_every_corner``, ``peg_source_choice``, ``peg_turn_ons``,
+       ``peg_turn_ons_missed`` and ``peg_forward_off`` have no fast figure. With every block from
+       its schematic the case reads 97.04 %.
+   * - PEG harvest against the rectifier bench
+     - 1.8 points under the rectifier bench at the typical corner and 3.1 at the slow one, where 2
+       were aimed at.
+   * - rectifier turn-on
+     - 38 mV above ``rect`` against the plan's 20 mV, after three recorded attempts.
+   * - rectifier's stops
+     - ``make rect_levels`` stops at 1.40 V at the typical corner, at the same kind of turn-on as
+       ``peg_system``.
+   * - PEG at 2.4 V
+     - ``make peg_levels``: the typical case stops at 3.947 ms; the slow and fast cases end with the
+       source choice read as 0 and the PEG power over 100 %, not yet analysed.
+   * - midpoint sweep
+     - one parked case of 20 (slow, store 1.1 V, VOC 2.4 V) stops at 7.23 ms.
    * - PEG phase margin and idle load
-     - 4.82 mV against 5.6 mV, and 1.28 uA against 1 uA. ``rect`` peaks about 36 mV below the crest
-       because a diode turns off about 30 uA before its current ends, and sags in the 6 ms before the
-       first strobe because the first interval after reset is not aligned to a crest. With the PEG
-       higher, ``rect`` also supplies ``vhigh`` (1.0 to 1.09 uA).
-   * - PEG phase sweep
-     - 18 of 24 phase cases reach a decision, all correct. The other six fail at their operating
-       point and get no strobe.
-   * - model and period power
-     - the model is not built, so ``teg_period_power`` and ``model_agreement`` have no figure
-   * - logic bench, reset test and flow
-     - not built, so the five logic and flow rows have no figure
-   * - PEG harvest length
-     - one PEG cycle is measured where the specification names four, because four need a run of
-       about 90 ms
+     - 4.96 mV against 5.6 mV, and 1.40 uA against 1 uA, at the worst phase of the cases that start.
+       ``make peg_phase`` reaches a decision in 18 of 24 cases; the others fail at their operating
+       point.
    * - uncaused latch flips
-     - the enable latch can flip with neither input asserted after a rejected time step at a
-       relative tolerance of 1e-3. The ``system`` bench runs at 1e-4 and counted none, but no row
-       holds the count.
+     - ``system_alone`` still runs at a relative tolerance of 1e-3, where the enable latch flipped
+       with no input (5 and 3 in two cases of the midpoint sweep), and no row holds the count at 0.
+       The latch-edge count has no test in ``tests/``.
    * - select comparator
-     - a strobed two-stage comparator rather than a regenerative latch. An input under about
-       0.25 mV can leave ``cmp`` between levels.
-   * - rectifier at 1.53 V, slow corner
-     - with ``rect`` held at 1.53 V the rectifier alone stops with "timestep too small" at 9.47 ms.
-       The other 45 levels from 1.20 to 1.65 V give one turn-on in every half-cycle.
+     - a strobed two-stage comparator rather than a regenerative latch. An input under about 0.25 mV
+       can leave ``cmp`` between levels.
    * - rail bench at ss with best-case passives
-     - starts ``rect`` at 0.09 V after a failed operating point, so its ``rect`` margin there is from
-       an unsettled start
+     - starts ``rect`` at 0.09 V after a failed operating point, so its ``rect`` margin there is
+       from an unsettled start.
+   * - model's PEG path
+     - an ideal PEG switch and a fixed rectifier drop, so its amplitude sweep reads 94 to 104 % and
+       is not a faithful record of the transistors.
+   * - corner crossings
+     - ``doc/crossings.rst`` is from commit dbf1f0f, before the power switch's hysteresis, and is
+       not regenerated.
+   * - CI time
+     - the clean-clone CI run takes longer than the 30 minutes aimed at on 8 cores.
