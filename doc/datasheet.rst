@@ -232,14 +232,15 @@ Results
 
 The table gives every row of the specification's limits and every row that the project adds. Each
 figure comes from one ``signoff run signoff/gabtep.toml`` of 2026-12-24, made by ``.ci/run`` on a
-clean clone of commit e0a0a18 with an empty HOME (run "CI e0a0a18"). It took 90 minutes and 290
-CPU-minutes on 8 cores, with other simulations sharing the machine. The corner cells give the worst
+clean clone of commit bdc62f8 with an empty HOME (run "CI bdc62f8"). The whole test command took 37
+minutes and 226 CPU-minutes on 8 cores, with nothing else running. The corner cells give the worst
 value at each corner, over the mismatch samples where the row has them, and were filled from the
 run's ``values.csv`` and ``report.json`` by ``tools/results_table.py``. A run cell marked "not met"
-is a row that the sign-off failed, and every such row stands in the pending list. The power
-switch's own rows are newer than that run and come from ``signoff sim signoff/gabtep.toml BENCH
---corner X`` at each corner, the parked row on commit e160535 (run "sim e160535") and the threshold
-rows on commit 32eb1c5 (run "sim 32eb1c5"), which has the same circuit.
+is a row that the sign-off failed, and one marked "no figure" is a row that got no value because one
+of its runs stopped; every such row stands in the pending list. The run of ``peg_track`` at the fast
+corner stopped, and the same run's logs give 97.99 % and 96.75 % of PEG power, source choice 1, one
+turn-on in every half-cycle and 0.095 V and 0.092 V of forward voltage with the gate off at the
+typical and slow corners.
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
 1.3 V, 70 C, best-case passives). The origin "core extracted" means that the sample-and-hold and the
@@ -264,19 +265,19 @@ nothing.
    * - ``teg_window_power``
      - TEG window power over 2 ms, PEG at 2.6 V, of VOC^2/4R
      - >= 95 %
-     - 99.81 %
-     - 99.77 %
-     - 99.86 %
+     - 99.85 %
+     - 99.82 %
+     - 99.89 %
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``teg_window_power_stretch``
      - the same, stretch
      - >= 97 %
-     - 99.81 %
-     - 99.77 %
-     - 99.86 %
+     - 99.85 %
+     - 99.82 %
+     - 99.89 %
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``source_choice``
      - higher source connected, PEG at 2.6 V
      - 1
@@ -284,15 +285,15 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``teg_alone_window_power``
      - TEG window power, PEG absent
      - >= 95 %
-     - 99.81 %
-     - 99.77 %
-     - 99.87 %
+     - 99.85 %
+     - 99.82 %
+     - 99.88 %
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``teg_alone_source_choice``
      - TEG connected, PEG absent
      - 1
@@ -300,71 +301,79 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``teg_period_power``
      - TEG power over whole sample periods, of VOC^2/4R
      - >= 92 %
-     - 97.51 %
-     - 97.49 %
-     - 97.53 %
+     - 97.52 %
+     - 97.5 %
+     - 97.55 %
      - model
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``model_agreement``
      - model window power against the transistors'
      - <= 3 %
-     - 0.0685 %
-     - 0.1022 %
-     - 0.0045 %
+     - 0.0329 %
+     - 0.0535 %
+     - 0.0189 %
      - model
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``control_power``
      - control power from the store while tracking
      - < 6 uW
-     - 1.002 uW
+     - 1.035 uW
      -
      -
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``peg_harvest``
      - PEG harvest while tracked, of C VOC^2 f
      - >= 85 %
-     - 93.59 %
+     -
      -
      -
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8, no figure
    * - ``peg_harvest_every_corner``
      - the same at every corner
      - >= 85 %
-     - 93.59 %
-     - 97.98 %
-     - 96.93 %
+     -
+     -
+     -
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8, no figure
    * - ``peg_source_choice``
      - PEG connected and TEG never, PEG higher
      - 1
-     - 1
-     - 1
-     - 1
+     -
+     -
+     -
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8, no figure
+   * - ``peg_source_choice_second_period``
+     - PEG still connected and TEG never after the second decision
+     - 1
+     -
+     -
+     -
+     - core extracted
+     - CI bdc62f8, no figure
    * - ``peg_turn_ons``
      - diode turn-ons in any half-cycle, PEG tracked
      - <= 1
-     - 1
-     - 1
-     - 1
+     -
+     -
+     -
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8, no figure
    * - ``peg_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle, PEG tracked
      - >= 1
-     - 1
-     - 1
-     - 1
+     -
+     -
+     -
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8, no figure
    * - ``peg_phase``
      - first decision correct at the phase of least margin
      - 100 %
@@ -372,39 +381,39 @@ nothing.
      -
      -
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``peg_phase_margin``
      - select margin at that decision
      - >= 5.6 mV
-     - 4.824 mV
+     - 4.96 mV
      -
      -
      - core extracted
-     - CI e0a0a18, not met
+     - CI bdc62f8, not met
    * - ``peg_phase_rect_idle_load``
      - load on ``rect`` while the rectifier idles in the interval
      - <= 1 uA
-     - 1.275 uA
+     - 1.396 uA
      -
      -
      - core extracted
-     - CI e0a0a18, not met
+     - CI bdc62f8, not met
    * - ``rectifier_efficiency``
      - rectifier into 1.5 V over four cycles, of C VOC^2 f
      - >= 85 %
-     - 99.6 %
-     - 99.76 %
-     - 99.39 %
+     - 99.81 %
+     - 99.86 %
+     - 99.77 %
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rectifier_start``
      - ``rect`` after ten cycles from empty, of VOC
      - >= 90 %
-     - 97.35 %
-     - 98.71 %
-     - 95.13 %
+     - 98.59 %
+     - 99.18 %
+     - 97.37 %
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rectifier_turn_ons``
      - diode turn-ons in any half-cycle into 1.5 V
      - <= 1
@@ -412,7 +421,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rectifier_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle into 1.5 V
      - >= 1
@@ -420,7 +429,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rectifier_turn_ons_mismatch``
      - diode turn-ons in any half-cycle, 10 mismatch samples
      - <= 1
@@ -428,7 +437,7 @@ nothing.
      -
      -
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rectifier_turn_ons_missed_mismatch``
      - diode turn-ons in the emptiest half-cycle, 10 mismatch samples
      - >= 1
@@ -436,7 +445,7 @@ nothing.
      -
      -
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rect_start_turn_ons``
      - diode turn-ons in any of the last three half-cycles from empty
      - <= 1
@@ -444,7 +453,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rect_start_turn_ons_missed``
      - diode turn-ons in the emptiest of those half-cycles
      - >= 1
@@ -452,23 +461,31 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rectifier_forward_off``
      - terminal above ``rect`` with its gate off, into 1.5 V and with ``rect`` pulled down at 30 V/ms
      - <= 0.2 V
-     - 0.094 V
-     - 0.098 V
-     - 0.106 V
+     - 0.09443 V
+     - 0.09752 V
+     - 0.1056 V
      - schematic
-     - sim b1147e7
+     - CI bdc62f8
    * - ``rect_start_forward_off``
      - terminal above ``rect`` with its gate off, start from empty after 5 ms
      - <= 0.2 V
-     - 0.038 V
-     - 0.036 V
-     - 0.062 V
+     - 0.03837 V
+     - 0.03603 V
+     - 0.06218 V
      - schematic
-     - sim b1147e7
+     - CI bdc62f8
+   * - ``peg_forward_off``
+     - largest forward voltage of a PEG terminal above ``rect`` with its gate off, whole circuit
+     - <= 0.2 V
+     -
+     -
+     -
+     - core extracted
+     - CI bdc62f8, no figure
    * - ``source_select``
      - selection correct, sources 100 mV apart
      - 100 %
@@ -476,55 +493,63 @@ nothing.
      - 100 %
      - 100 %
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``source_select_mismatch``
      - the same, 30 mismatch samples at each corner
      - 100 %
      - 100 %
      - 100 %
-     - 100 % of 29, sample 30 stopped
+     - 100 %
      - schematic
-     - CI e0a0a18, not every run gave a value
+     - CI bdc62f8
    * - ``hold_droop``
      - hold droop over 204.8 ms
      - < 1 %
      -
      -
-     - 0.0121 %
+     - 0.01194 %
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``hold_droop_stretch``
      - the same, stretch
      - < 0.5 %
      -
      -
-     - 0.0121 %
+     - 0.01194 %
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``trimmed_midpoint``
      - trimmed midpoint error, 3.0 and 3.3 V
      - <= 3 %
-     - 0.4523 %
-     - 0.6996 %
-     - 0.2088 %
+     - 0.7895 %
+     - 1.039 %
+     - 0.2878 %
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``trimmed_midpoint_mismatch``
      - the same, 10 mismatch samples
      - <= 3 %
-     - 0.6612 %
+     - 0.7858 %
      -
      -
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``untrimmed_midpoint``
      - midpoint error at trim code 8, reported (stretch)
      - <= 3 %
-     - 2.028 %
-     - 1.989 %
-     - 1.729 %
+     - 0.2025 %
+     - 0.0879 %
+     - 0.1085 %
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
+   * - ``trim_headroom``
+     - trim steps left at either end of the 4-bit range after the search, 10 mismatch samples
+     - >= 2
+     - 2
+     -
+     -
+     - core extracted
+     - CI bdc62f8
    * - ``startup``
      - first closure after reset, TEG 2.4 V, store 1.1 V
      - <= 8 ms
@@ -532,7 +557,7 @@ nothing.
      - 6.35 ms
      -
      - core extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``enable_delay``
      - enable comparator delay, 10 mV overdrive
      - <= 1.5 us
@@ -540,7 +565,7 @@ nothing.
      - 0.4376 us
      - 0.5557 us
      - extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``enable_delay_typical``
      - the same at the typical corner
      - <= 1 us
@@ -548,7 +573,7 @@ nothing.
      -
      -
      - extracted
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``buffer_stability``
      - threshold buffer phase margin
      - >= 60 deg
@@ -556,7 +581,7 @@ nothing.
      - 83.19 deg
      - 72.05 deg
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``buffer_settling``
      - threshold buffer settling to 1 % after a 10 mV step
      - <= 20 us
@@ -564,7 +589,7 @@ nothing.
      - 6.705 us
      - 7.258 us
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rail_tracking``
      - ``vhigh`` against the lowest tracked TEG voltage
      - >= -10 mV
@@ -572,7 +597,7 @@ nothing.
      - -0.603 mV
      - -0.978 mV
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``rail_loop_overshoot``
      - rail selector rebound after a 1 uA load step
      - <= 25 %
@@ -580,7 +605,7 @@ nothing.
      - 0 %
      - 0 %
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``bias_startup``
      - bias settling after the store ramp
      - <= 500 us
@@ -588,15 +613,15 @@ nothing.
      - 97.19 us
      - 73.1 us
      - schematic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``parked_closures``
      - TEG switch closures, TEG 2.4 V parked on a 1.3 V store
      - <= 10 /ms
-     - 0 /ms
-     - 0 /ms
-     - 0 /ms
+     - 0 per ms
+     - 0 per ms
+     - 0 per ms
      - schematic
-     - sim e160535
+     - CI bdc62f8
    * - ``switch_ramp_closures``
      - closures of each switch over one slow crossing of the store
      - 1
@@ -604,7 +629,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - sim 32eb1c5
+     - CI bdc62f8
    * - ``switch_hysteresis``
      - closing less opening threshold of each switch
      - >= 20 mV
@@ -612,7 +637,7 @@ nothing.
      - 41.04 mV
      - 48.79 mV
      - schematic
-     - sim 32eb1c5
+     - CI bdc62f8
    * - ``switch_hysteresis_mismatch``
      - the same, 10 mismatch samples
      - >= 20 mV
@@ -620,23 +645,23 @@ nothing.
      -
      -
      - schematic
-     - sim 32eb1c5
+     - CI bdc62f8
    * - ``switch_off_threshold``
      - forward drop at which each closed switch opens
      - -10 to 5 mV
-     - -1.11 mV
-     - -1.19 mV
-     - -1.14 mV
+     - -1.398 to -1.11 mV
+     - -1.495 to -1.19 mV
+     - -1.521 to -1.137 mV
      - schematic
-     - sim 32eb1c5
+     - CI bdc62f8
    * - ``switch_off_threshold_mismatch``
      - the same, 10 mismatch samples
      - -10 to 5 mV
-     - 0.87 mV
+     - -3.123 to 0.8679 mV
      -
      -
      - schematic
-     - sim 32eb1c5
+     - CI bdc62f8
    * - ``logic_bench``
      - sequencer self-checking bench, failed checks
      - 0
@@ -644,7 +669,7 @@ nothing.
      -
      -
      - logic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``logic_reset``
      - sequencer outputs unknown after reset, Icarus
      - 0
@@ -652,7 +677,7 @@ nothing.
      -
      -
      - logic
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``flow_violations``
      - routing and DRC violations of the OpenROAD flow
      - 0
@@ -660,7 +685,7 @@ nothing.
      -
      -
      - flow
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``flow_slack_slow``
      - worst slack at the slow Liberty corner, 5 % derate
      - >= 0 ns
@@ -668,7 +693,7 @@ nothing.
      -
      -
      - flow
-     - CI e0a0a18
+     - CI bdc62f8
    * - ``flow_slack_fast``
      - worst slack at the fast Liberty corner, 5 % derate
      - >= 0 ns
@@ -676,7 +701,7 @@ nothing.
      -
      -
      - flow
-     - CI e0a0a18
+     - CI bdc62f8
 
 The window power is taken from the current in the TEG's 20 kOhm, as v (VOC - v) / R over a 2 ms
 window, because the TEG's own 47 nF would otherwise enter the figure. The trimmed midpoint is the

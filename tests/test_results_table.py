@@ -67,6 +67,26 @@ class Verdicts(unittest.TestCase):
         self.assertIn("     - CI new, not met\n   * - ``droop``", text)
         self.assertTrue(text.endswith("     - CI new\n"))
 
+    def test_judged_row_without_values_loses_old_figures(self):
+        values = {"droop": {"fast": [0.4]}}
+        verdicts = {"gain": "error", "droop": "pass"}
+        text = results_table.fill(TABLE, values, {"gain": "min", "droop": "max"}, "CI new",
+                                  verdicts=verdicts)
+        self.assertNotIn("old", text.split("``droop``")[0])
+        self.assertIn("     - CI new, no figure\n   * - ``droop``", text)
+
+    def test_row_neither_judged_nor_measured_is_kept(self):
+        values = {"droop": {"fast": [0.4]}}
+        text = results_table.fill(TABLE, values, {"gain": "min", "droop": "max"}, "CI new",
+                                  verdicts={"droop": "pass"})
+        self.assertIn("     - CI old\n   * - ``droop``", text)
+
+    def test_judged_row_missing_from_table_fails(self):
+        values = {"droop": {"fast": [0.4]}}
+        with self.assertRaises(ValueError):
+            results_table.fill(TABLE, values, {"gain": "min", "droop": "max"}, "CI new",
+                               verdicts={"droop": "pass", "offset": "error"})
+
     def test_report_without_spec_fails(self):
         path = write_values('{"checks": {}}')
         with self.assertRaises(KeyError):

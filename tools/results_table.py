@@ -87,6 +87,9 @@ def worst(values, side):
 
 
 def shown(value, unit=""):
+    # a rate such as 1/ms reads as "per ms" beside its number
+    if unit.startswith("1/"):
+        unit = "per " + unit[2:]
     return f"{value:.4g} {unit}" if unit else f"{value:.4g}"
 
 
@@ -98,12 +101,15 @@ def fill(text, values, sides, run, units=None, verdicts=None):
     while index < len(lines):
         match = ROW_START.match(lines[index])
         name = match.group(1) if match else None
-        if name in values:
+        # a row that the sign-off judged but that got no value at all, as when its run stopped,
+        # loses the figures of an older run rather than keeping them
+        unmeasured = verdicts is not None and name in verdicts and name not in values
+        if name in values or unmeasured:
             cells = lines[index + 1:index + CELLS_PER_ROW]
             if len(cells) != CELLS_PER_ROW - 1 or not all(CELL.match(cell) for cell in cells):
                 raise ValueError(f"row {name} does not have {CELLS_PER_ROW} cells")
             for offset, corner in enumerate(CORNERS, start=3):
-                found = values[name].get(corner)
+                found = values.get(name, {}).get(corner)
                 unit = (units or {}).get(name, "")
                 if not found:
                     cell = ""
@@ -115,14 +121,14 @@ def fill(text, values, sides, run, units=None, verdicts=None):
                 lines[index + offset] = "     -" + (" " + cell if cell else "")
             # stretch rows are notes in the report, not items, and gate nothing
             note = VERDICT_NOTES[verdicts.get(name, "pass")] if verdicts is not None else ""
-            lines[index + 7] = f"     - {run}{note}"
+            lines[index + 7] = f"     - {run}, no figure" if unmeasured else f"     - {run}{note}"
             filled.add(name)
             index += CELLS_PER_ROW
         else:
             index += 1
-    missing = sorted(set(values) - filled)
+    missing = sorted((set(values) | set(verdicts or {})) - filled)
     if missing:
-        raise ValueError(f"rows measured but not in the table: {', '.join(missing)}")
+        raise ValueError(f"rows measured or judged but not in the table: {', '.join(missing)}")
     return "\n".join(lines) + "\n"
 
 

@@ -39,7 +39,7 @@ through d_cosim and Icarus Verilog. The datasheet is `doc/datasheet.rst`, the de
 ## Results
 
 All figures come from one `signoff run signoff/gabtep.toml` of 2026-12-24, made by `.ci/run` on a
-clean clone of commit e0a0a18 with an empty HOME (run "CI e0a0a18"). The sample-and-hold and the
+clean clone of commit bdc62f8 with an empty HOME (run "CI bdc62f8"). The sample-and-hold and the
 enable comparators are simulated from their layouts' capacitance extraction ("core extracted"), and
 every other block is schematic with estimated wire loads. Each whole-circuit figure is a run from
 reset with the sequencer in Icarus through d_cosim. Model figures come from the tracker model with
@@ -47,28 +47,33 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| TEG window power, PEG at 2.6 V | >= 95 % | 99.81 % | 99.77 % | 99.86 % | core extracted |
-| TEG power over whole sample periods | >= 92 % | 97.51 % | 97.49 % | 97.53 % | model |
-| model against the transistors' window power | <= 3 % | 0.069 % | 0.102 % | 0.005 % | model |
+| TEG window power, PEG at 2.6 V | >= 95 % | 99.85 % | 99.82 % | 99.89 % | core extracted |
+| TEG power over whole sample periods | >= 92 % | 97.52 % | 97.50 % | 97.55 % | model |
+| model against the transistors' window power | <= 3 % | 0.033 % | 0.054 % | 0.019 % | model |
 | source choice, PEG at 2.6 V | 1 | 1 | 1 | 1 | core extracted |
-| control power from the store | < 6 uW | 1.00 uW | | | core extracted |
-| TEG window power, PEG absent | >= 95 % | 99.81 % | 99.77 % | 99.87 % | core extracted |
-| PEG harvest while tracked, of C VOC^2 f | >= 85 % | 93.59 % | 97.98 % | 96.93 % | core extracted |
-| diode turn-ons per half-cycle, PEG tracked | 1 | 1 | 1 | 1 | core extracted |
+| control power from the store | < 6 uW | 1.04 uW | | | core extracted |
+| TEG window power, PEG absent | >= 95 % | 99.85 % | 99.82 % | 99.88 % | core extracted |
+| PEG harvest over four cycles, of C VOC^2 f | >= 85 % | stopped at 40.644 ms | | | core extracted |
+| PEG harvest over one cycle, of C VOC^2 f | >= 85 % | 97.99 % | 96.75 % | stopped at 18.461 ms | core extracted |
+| PEG terminal above `rect` with its gate off | <= 0.2 V | 0.095 V | 0.092 V | stopped at 18.461 ms | core extracted |
 | PEG phase, first decision at the worst phase | 100 % | 100 % | | | core extracted |
-| PEG phase, select margin at the worst phase | >= 5.6 mV | 4.82 mV, not met | | | core extracted |
-| PEG phase, rect load while the rectifier idles | <= 1 uA | 1.28 uA, not met | | | core extracted |
-| rectifier into 1.5 V, of C VOC^2 f | >= 85 % | 99.60 % | 99.76 % | 99.39 % | schematic |
-| rectified node after ten cycles, of VOC | >= 90 % | 97.35 % | 98.71 % | 95.13 % | schematic |
+| PEG phase, select margin at the worst phase | >= 5.6 mV | 4.96 mV, not met | | | core extracted |
+| PEG phase, rect load while the rectifier idles | <= 1 uA | 1.40 uA, not met | | | core extracted |
+| rectifier into 1.5 V, of C VOC^2 f | >= 85 % | 99.81 % | 99.86 % | 99.77 % | schematic |
+| rectified node after ten cycles, of VOC | >= 90 % | 98.59 % | 99.18 % | 97.37 % | schematic |
+| rectifier terminal above `rect` with its gate off | <= 0.2 V | 0.094 V | 0.098 V | 0.106 V | schematic |
 | diode turn-ons in any half-cycle, rectifier benches | 1 | 1 | 1 | 1 | schematic |
 | source selection, 100 mV apart | 100 % | 100 % | 100 % | 100 % | schematic |
-| source selection, 30 mismatch samples | 100 % | 100 % | 100 % | sample 30 stopped | schematic |
+| source selection, 30 mismatch samples | 100 % | 100 % | 100 % | 100 % | schematic |
 | hold droop over 204.8 ms | < 1 % | | | 0.012 % | core extracted |
 | enable comparator delay, 10 mV overdrive | <= 1 us tt, 1.5 us | 0.43 us | 0.44 us | 0.56 us | extracted |
-| untrimmed midpoint error | reported | 2.03 % | 1.99 % | 1.73 % | core extracted |
-| trimmed midpoint error, 3.0 and 3.3 V | <= 3 % | 0.45 % | 0.70 % | 0.21 % | core extracted |
-| trimmed midpoint error, 10 mismatch samples | <= 3 % | 0.66 % | | | core extracted |
+| untrimmed midpoint error | reported | 0.20 % | 0.09 % | 0.11 % | core extracted |
+| trimmed midpoint error, 3.0 and 3.3 V | <= 3 % | 0.79 % | 1.04 % | 0.29 % | core extracted |
+| trimmed midpoint error, 10 mismatch samples | <= 3 % | 0.79 % | | | core extracted |
+| trim steps left at either end, 10 mismatch samples | >= 2 | 2 | | | core extracted |
 | first closure after reset, TEG 2.4 V | <= 8 ms | | 6.35 ms | | core extracted |
+| TEG switch closures per ms, parked on a 1.3 V store | <= 10 | 0 | 0 | 0 | schematic |
+| power switch hysteresis | >= 20 mV | 45.4 mV | 41.0 mV | 48.8 mV | schematic |
 | threshold buffer phase margin | >= 60 deg | 79.82 deg | 83.19 deg | 72.05 deg | schematic |
 | rail selector rebound after a load step | <= 25 % | 0 % | 0 % | 0 % | schematic |
 | bias settling after the store ramp | <= 500 us | 94.15 us | 97.19 us | 73.1 us | schematic |
@@ -78,14 +83,16 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 | routed sequencer, worst slack with 5 % derate | >= 0 ns | | 0.295 ns | 0.125 ns | flow |
 
 Mismatch figures give the worst sample; the rectifier's turn-on rows also held over 10 mismatch
-samples. The select bench's fast mismatch sample 30 stops with "timestep too small" at the strobe
-edge inside the PEG divider, so that row is open, and the PEG phase margin and idle load miss their
-limits. The planted faults were caught: the crossed select inputs (`source_select`), the sequencer's
-peak wait one cycle long (`logic_bench`) and the open C2 unit in the sample-and-hold's layout (LVS).
-The crossed mux taps, which the model row `teg_period_power` catches, was not listed as a fault in
-that run. The run took 90 minutes (290 CPU-minutes) on 8 cores with other simulations sharing the
-machine, far over the 30 minutes aimed at. Rows that are not met, and parts not yet built, are
-listed in `signoff/pending`, which the test command prints.
+samples. The four-cycle PEG run stopped with "timestep too small" at a diode's regenerative turn-on,
+so the locked row `peg_harvest` has no figure from this run (96.59 % on commit d23732e, before the
+rectifier was repaired), and the one-cycle PEG run stopped at the fast corner at the lower enable
+comparator's trip; the PEG phase margin and idle load miss their limits. The planted faults were
+caught, four in the front end's sign-off: the crossed select inputs (`source_select`), the crossed
+mux taps (the model row `teg_period_power`), the power switch's lost hysteresis
+(`switch_off_threshold`) and the sequencer's peak wait one cycle long (`logic_bench`); and one in
+the sample-and-hold's own sign-off, an open C2 unit in its layout (LVS). The test command took 37
+minutes (226 CPU-minutes) on 8 cores, over the 30 minutes aimed at. Rows that are not met, and parts
+not yet built, are listed in `signoff/pending`, which the test command prints.
 
 ## Tools
 
