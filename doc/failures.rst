@@ -444,3 +444,17 @@ ns, and the diode's gate fell below half of ``rect`` within 1 us, while ``da`` w
 sequence through that edge. No change was taken into the design on one case, and the finer step took
 30 minutes of CPU against 16 for the same 40.7 ms. The four-cycle run's best figure is 96.59 % on
 d23732e, before the rectifier of b1147e7 was merged.
+
+Screening the turn-on stop over the level sweep
+-----------------------------------------------
+
+``make rect_levels`` at all three corners (46 levels each, about 14 s of CPU a level) counts the
+stops of that kind. On 2d0871b it gives four: 1.40 and 1.55 V at the typical corner and 1.42 and 1.49
+V at the slow one, each "trouble with node nbias" at a turn-on; the fast corner runs every level.
+Two changes were screened on a scratch copy. A clamp of one switch, driven by a nor of ``ona`` and
+the complement of ``heldas`` so that no node hangs between two open switches on the comparator's
+output, gave five stops (1.38 V at the typical corner and 1.23, 1.58, 1.59 and 1.61 V at the slow
+one), so the floating middle node is not the cause. A bench with an ideal 50 nA into a diode and 1 pF
+in place of the bias cell still stopped twice over the typical and slow corners (1.51 and 1.47 V),
+again naming ``nbias``, so the bias loop is not the cause either. Neither change was taken into the
+design, and the stops stay listed as open.
