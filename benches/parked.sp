@@ -42,15 +42,19 @@ meas tran current_min min current from=0.6m to=1.6m
 let drop = v(teg) - v(sto)
 meas tran drop_min min drop from=0.6m to=1.6m
 meas tran drop_mean avg drop from=0.6m to=1.6m
+meas tran drop_max max drop from=0.6m to=1.6m
 meas tran en_min min v(en) from=0.6m to=1.6m
 let switch_current_ua = 1e6*current_min
 let switch_drop_mv = 1e3*drop_mean
 let switch_drop_min_mv = 1e3*drop_min
+* a switch that opened, or never closed, leaves the TEG over 1 V above the store
+let switch_drop_max_mv = 1e3*drop_max
 
 echo "closures_per_ms = $&closures_per_ms"
 echo "switch_current_ua = $&switch_current_ua"
 echo "switch_drop_mv = $&switch_drop_mv"
 echo "switch_drop_min_mv = $&switch_drop_min_mv"
+echo "switch_drop_max_mv = $&switch_drop_max_mv"
 echo "en_min = $&en_min"
 .endc
 .end

@@ -622,6 +622,14 @@ nothing.
      - 0 per ms
      - schematic
      - CI bdc62f8
+   * - ``parked_drop``
+     - largest drop across the parked TEG switch, 2.4 V TEG on a 1.3 V store
+     - <= 30 mV
+     -
+     -
+     -
+     - schematic
+     - not yet run
    * - ``switch_ramp_closures``
      - closures of each switch over one slow crossing of the store
      - 1
