@@ -16,14 +16,14 @@ vmeter_t sto_t out_t 0
 xrail_t src_t 0 vdd vhigh_t 0 nbias rail_select
 xsw_t src_t out_t sw vhigh_t vdd 0 nbias pbias power_switch wp=60u
 
-* PEG switch
+* PEG switch, at its width in the front end
 vopen_p open_p 0 pwl(0 {vdd-0.05} 20u {vdd-0.05} 170u {vdd+0.1} 370u {vdd-0.1})
 rsource_p open_p src_p 1k
 csource_p src_p 0 1n
 xstore_p sto_p vddpin_p store_supply
 vmeter_p sto_p out_p 0
 xrail_p 0 src_p vdd vhigh_p 0 nbias rail_select
-xsw_p src_p out_p sw vhigh_p vdd 0 nbias pbias power_switch wp=100u
+xsw_p src_p out_p sw vhigh_p vdd 0 nbias pbias power_switch wp=40u
 
 .ic v(xstore_t.charge)={vdd} v(sto_t)={vdd} v(xstore_p.charge)={vdd} v(sto_p)={vdd}
 .ic v(src_t)={vdd-0.05} v(src_p)={vdd-0.05}

@@ -102,7 +102,8 @@ Power switch
 ~~~~~~~~~~~~
 
 Each source reaches the store through an sg13_hv PMOS of 0.45 um length, 60 um wide for the TEG and
-100 um for the PEG. The gate driver and its level shifter run from ``vhigh``, so the gate swings
+40 um for the PEG, the narrowest that still pulls ``rect`` under the lower threshold against the
+PEG's peak current with the store at 1.3 V. The gate driver and its level shifter run from ``vhigh``, so the gate swings
 between ground and the highest rail. While source and store are more than a threshold apart, two
 cross-coupled PMOS take the pass device's well to the higher of the two. While the switch is closed,
 a third PMOS driven from the pass gate ties the well to the source, which is then the higher side. A
