@@ -128,27 +128,29 @@ which is 11 to 14 mV for a 2.4 V TEG parked on a 1.3 V store.
      - fast
    * - closing threshold, forward drop, TEG and PEG switch
      - 44.3, 44.3 mV
-     - 39.9, 39.8 mV
-     - 47.9, 47.7 mV
+     - 39.9, 39.9 mV
+     - 47.9, 47.9 mV
    * - opening threshold, forward drop
-     - -1.4, -1.1 mV
-     - -1.5, -1.2 mV
-     - -1.5, -1.1 mV
+     - -1.4, -1.7 mV
+     - -1.5, -1.7 mV
+     - -1.5, -1.9 mV
    * - forward current as the switch opens
-     - -5.4, -6.9 uA
-     - -3.9, -5.1 uA
-     - -7.5, -9.4 uA
+     - -5.3, -4.3 uA
+     - -3.9, -3.0 uA
+     - -7.4, -6.0 uA
    * - TEG parked on a 1.3 V store, current and drop
      - 54.3 uA, 12.1 mV
      - 54.2 uA, 13.7 mV
      - 54.3 uA, 11.0 mV
 
-The thresholds come from the ``switch_levels`` bench on commit 32eb1c5 and the parked figures from
-the ``parked`` bench on commit e160535, both described under the results (``signoff sim
-signoff/gabtep.toml BENCH --corner X``, schematic). Read on a source that falls at 1 mV/us, the opening threshold lies
-about 1 mV below zero. Over 10 mismatch samples at the typical corner the opening threshold spreads
-from -3.1 to +0.9 mV and the hysteresis from 43.7 to 47.3 mV. The earlier detector, which had no
-hysteresis, turned a parked switch over every 220 to 270 ns.
+The thresholds come from the ``switch_levels`` bench, with the PEG switch at its 40 um, and the
+parked figures from the ``parked`` bench, both in run "CI e4a8036" and described under the results
+(schematic). Read on a source that falls at 1 mV/us, the opening threshold lies about 1.5 mV below
+zero. Over 10 mismatch samples at the typical corner the opening threshold spreads from -3.3 to +0.9
+mV and the hysteresis from 43.7 to 47.4 mV. At the fast corner, outside the rows, 7 of 10 mismatch
+samples (``signoff sim`` of the same bench with 10 samples) gave a switch that opened once at +27 to
++33 mV and closed again, which is listed as open. The earlier detector, which had no hysteresis,
+turned a parked switch over every 220 to 270 ns.
 
 Reset and start-up
 ~~~~~~~~~~~~~~~~~~
@@ -233,8 +235,8 @@ Results
 
 The table gives every row of the specification's limits and every row that the project adds. Each
 figure comes from one ``signoff run signoff/gabtep.toml`` of 2026-12-24, made by ``.ci/run`` on a
-clean clone of commit bdc62f8 with an empty HOME (run "CI bdc62f8"). The whole test command took 37
-minutes and 226 CPU-minutes on 8 cores, with nothing else running. The corner cells give the worst
+clean clone of commit e4a8036 with an empty HOME (run "CI e4a8036"). The whole test command took 36
+minutes and 218 CPU-minutes on 8 cores, with nothing else running. The corner cells give the worst
 value at each corner, over the mismatch samples where the row has them, and were filled from the
 run's ``values.csv`` and ``report.json`` by ``tools/results_table.py``. A run cell marked "not met"
 is a row that the sign-off failed, and one marked "no figure" is a row that got no value because one
@@ -270,7 +272,7 @@ nothing.
      - 99.82 %
      - 99.89 %
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``teg_window_power_stretch``
      - the same, stretch
      - >= 97 %
@@ -278,7 +280,7 @@ nothing.
      - 99.82 %
      - 99.89 %
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``source_choice``
      - higher source connected, PEG at 2.6 V
      - 1
@@ -286,7 +288,7 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``teg_alone_window_power``
      - TEG window power, PEG absent
      - >= 95 %
@@ -294,7 +296,7 @@ nothing.
      - 99.82 %
      - 99.88 %
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``teg_alone_source_choice``
      - TEG connected, PEG absent
      - 1
@@ -302,7 +304,7 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``teg_period_power``
      - TEG power over whole sample periods, of VOC^2/4R
      - >= 92 %
@@ -310,7 +312,7 @@ nothing.
      - 97.5 %
      - 97.55 %
      - model
-     - CI bdc62f8
+     - CI e4a8036
    * - ``model_agreement``
      - model window power against the transistors'
      - <= 3 %
@@ -318,7 +320,7 @@ nothing.
      - 0.0535 %
      - 0.0189 %
      - model
-     - CI bdc62f8
+     - CI e4a8036
    * - ``control_power``
      - control power from the store while tracking
      - < 6 uW
@@ -326,7 +328,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``peg_harvest``
      - PEG harvest while tracked, of C VOC^2 f
      - >= 85 %
@@ -334,7 +336,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8, no figure
+     - CI e4a8036, no figure
    * - ``peg_harvest_every_corner``
      - the same at every corner
      - >= 85 %
@@ -342,7 +344,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8, no figure
+     - CI e4a8036, no figure
    * - ``peg_source_choice``
      - PEG connected and TEG never, PEG higher
      - 1
@@ -350,7 +352,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8, no figure
+     - CI e4a8036, no figure
    * - ``peg_source_choice_second_period``
      - PEG still connected and TEG never after the second decision
      - 1
@@ -358,7 +360,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8, no figure
+     - CI e4a8036, no figure
    * - ``peg_turn_ons``
      - diode turn-ons in any half-cycle, PEG tracked
      - <= 1
@@ -366,7 +368,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8, no figure
+     - CI e4a8036, no figure
    * - ``peg_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle, PEG tracked
      - >= 1
@@ -374,7 +376,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8, no figure
+     - CI e4a8036, no figure
    * - ``peg_phase``
      - first decision correct at the phase of least margin
      - 100 %
@@ -382,7 +384,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``peg_phase_margin``
      - select margin at that decision
      - >= 5.6 mV
@@ -390,7 +392,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8, not met
+     - CI e4a8036, not met
    * - ``peg_phase_rect_idle_load``
      - load on ``rect`` while the rectifier idles in the interval
      - <= 1 uA
@@ -398,7 +400,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8, not met
+     - CI e4a8036, not met
    * - ``rectifier_efficiency``
      - rectifier into 1.5 V over four cycles, of C VOC^2 f
      - >= 85 %
@@ -406,7 +408,7 @@ nothing.
      - 99.86 %
      - 99.77 %
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rectifier_start``
      - ``rect`` after ten cycles from empty, of VOC
      - >= 90 %
@@ -414,7 +416,7 @@ nothing.
      - 99.18 %
      - 97.37 %
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rectifier_turn_ons``
      - diode turn-ons in any half-cycle into 1.5 V
      - <= 1
@@ -422,7 +424,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rectifier_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle into 1.5 V
      - >= 1
@@ -430,7 +432,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rectifier_turn_ons_mismatch``
      - diode turn-ons in any half-cycle, 10 mismatch samples
      - <= 1
@@ -438,7 +440,7 @@ nothing.
      -
      -
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rectifier_turn_ons_missed_mismatch``
      - diode turn-ons in the emptiest half-cycle, 10 mismatch samples
      - >= 1
@@ -446,7 +448,7 @@ nothing.
      -
      -
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rect_start_turn_ons``
      - diode turn-ons in any of the last three half-cycles from empty
      - <= 1
@@ -454,7 +456,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rect_start_turn_ons_missed``
      - diode turn-ons in the emptiest of those half-cycles
      - >= 1
@@ -462,7 +464,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rectifier_forward_off``
      - terminal above ``rect`` with its gate off, into 1.5 V and with ``rect`` pulled down at 30 V/ms
      - <= 0.2 V
@@ -470,7 +472,7 @@ nothing.
      - 0.09752 V
      - 0.1056 V
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rect_start_forward_off``
      - terminal above ``rect`` with its gate off, start from empty after 5 ms
      - <= 0.2 V
@@ -478,7 +480,7 @@ nothing.
      - 0.03603 V
      - 0.06218 V
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``peg_forward_off``
      - largest forward voltage of a PEG terminal above ``rect`` with its gate off, whole circuit
      - <= 0.2 V
@@ -486,7 +488,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8, no figure
+     - CI e4a8036, no figure
    * - ``source_select``
      - selection correct, sources 100 mV apart
      - 100 %
@@ -494,7 +496,7 @@ nothing.
      - 100 %
      - 100 %
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``source_select_mismatch``
      - the same, 30 mismatch samples at each corner
      - 100 %
@@ -502,7 +504,7 @@ nothing.
      - 100 %
      - 100 %
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``hold_droop``
      - hold droop over 204.8 ms
      - < 1 %
@@ -510,7 +512,7 @@ nothing.
      -
      - 0.01194 %
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``hold_droop_stretch``
      - the same, stretch
      - < 0.5 %
@@ -518,7 +520,7 @@ nothing.
      -
      - 0.01194 %
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``trimmed_midpoint``
      - trimmed midpoint error, 3.0 and 3.3 V
      - <= 3 %
@@ -526,7 +528,7 @@ nothing.
      - 1.039 %
      - 0.2878 %
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``trimmed_midpoint_mismatch``
      - the same, 10 mismatch samples
      - <= 3 %
@@ -534,7 +536,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``untrimmed_midpoint``
      - midpoint error at trim code 8, reported (stretch)
      - <= 3 %
@@ -542,7 +544,7 @@ nothing.
      - 0.0879 %
      - 0.1085 %
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``trim_headroom``
      - trim steps left at either end of the 4-bit range after the search, 10 mismatch samples
      - >= 2
@@ -550,7 +552,7 @@ nothing.
      -
      -
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``startup``
      - first closure after reset, TEG 2.4 V, store 1.1 V
      - <= 8 ms
@@ -558,7 +560,7 @@ nothing.
      - 6.35 ms
      -
      - core extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``enable_delay``
      - enable comparator delay, 10 mV overdrive
      - <= 1.5 us
@@ -566,7 +568,7 @@ nothing.
      - 0.4376 us
      - 0.5557 us
      - extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``enable_delay_typical``
      - the same at the typical corner
      - <= 1 us
@@ -574,7 +576,7 @@ nothing.
      -
      -
      - extracted
-     - CI bdc62f8
+     - CI e4a8036
    * - ``buffer_stability``
      - threshold buffer phase margin
      - >= 60 deg
@@ -582,7 +584,7 @@ nothing.
      - 83.19 deg
      - 72.05 deg
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``buffer_settling``
      - threshold buffer settling to 1 % after a 10 mV step
      - <= 20 us
@@ -590,7 +592,7 @@ nothing.
      - 6.705 us
      - 7.258 us
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rail_tracking``
      - ``vhigh`` against the lowest tracked TEG voltage
      - >= -10 mV
@@ -598,7 +600,7 @@ nothing.
      - -0.603 mV
      - -0.978 mV
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``rail_loop_overshoot``
      - rail selector rebound after a 1 uA load step
      - <= 25 %
@@ -606,7 +608,7 @@ nothing.
      - 0 %
      - 0 %
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``bias_startup``
      - bias settling after the store ramp
      - <= 500 us
@@ -614,7 +616,7 @@ nothing.
      - 97.19 us
      - 73.1 us
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``parked_closures``
      - TEG switch closures, TEG 2.4 V parked on a 1.3 V store
      - <= 10 /ms
@@ -622,15 +624,15 @@ nothing.
      - 0 per ms
      - 0 per ms
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``parked_drop``
      - largest drop across the parked TEG switch, 2.4 V TEG on a 1.3 V store
      - <= 30 mV
-     -
-     -
-     -
+     - 12.09 mV
+     - 13.68 mV
+     - 11.05 mV
      - schematic
-     - not yet run
+     - CI e4a8036
    * - ``switch_ramp_closures``
      - closures of each switch over one slow crossing of the store
      - 1
@@ -638,39 +640,39 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``switch_hysteresis``
      - closing less opening threshold of each switch
      - >= 20 mV
-     - 45.43 mV
-     - 41.04 mV
-     - 48.79 mV
+     - 45.75 mV
+     - 41.37 mV
+     - 49.42 mV
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``switch_hysteresis_mismatch``
      - the same, 10 mismatch samples
      - >= 20 mV
-     - 43.7 mV
+     - 43.69 mV
      -
      -
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``switch_off_threshold``
      - forward drop at which each closed switch opens
      - -10 to 5 mV
-     - -1.398 to -1.11 mV
-     - -1.495 to -1.19 mV
-     - -1.521 to -1.137 mV
+     - -1.661 to -1.414 mV
+     - -1.72 to -1.489 mV
+     - -1.853 to -1.525 mV
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``switch_off_threshold_mismatch``
      - the same, 10 mismatch samples
      - -10 to 5 mV
-     - -3.123 to 0.8679 mV
+     - -3.272 to 0.8624 mV
      -
      -
      - schematic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``logic_bench``
      - sequencer self-checking bench, failed checks
      - 0
@@ -678,7 +680,7 @@ nothing.
      -
      -
      - logic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``logic_reset``
      - sequencer outputs unknown after reset, Icarus
      - 0
@@ -686,7 +688,7 @@ nothing.
      -
      -
      - logic
-     - CI bdc62f8
+     - CI e4a8036
    * - ``flow_violations``
      - routing and DRC violations of the OpenROAD flow
      - 0
@@ -694,7 +696,7 @@ nothing.
      -
      -
      - flow
-     - CI bdc62f8
+     - CI e4a8036
    * - ``flow_slack_slow``
      - worst slack at the slow Liberty corner, 5 % derate
      - >= 0 ns
@@ -702,7 +704,7 @@ nothing.
      -
      -
      - flow
-     - CI bdc62f8
+     - CI e4a8036
    * - ``flow_slack_fast``
      - worst slack at the fast Liberty corner, 5 % derate
      - >= 0 ns
@@ -710,7 +712,7 @@ nothing.
      -
      -
      - flow
-     - CI bdc62f8
+     - CI e4a8036
 
 The window power is taken from the current in the TEG's 20 kOhm, as v (VOC - v) / R over a 2 ms
 window, because the TEG's own 47 nF would otherwise enter the figure. The trimmed midpoint is the
@@ -844,6 +846,10 @@ the run that gave them, and the test command prints that list.
    * - PEG harvest against the rectifier bench
      - 1.8 points under the rectifier bench at the typical corner and 3.1 at the slow one, where 2
        were aimed at.
+   * - power switch under mismatch at the fast corner
+     - at the fast corner 7 of 10 mismatch samples give a switch that opens once at +27 to +33 mV of
+       forward drop and closes again, with 15 to 19 mV of hysteresis; the rows under mismatch hold
+       the typical corner.
    * - rectifier turn-on
      - 38 mV above ``rect`` against the plan's 20 mV, after three recorded attempts.
    * - rectifier's stops

@@ -39,7 +39,7 @@ through d_cosim and Icarus Verilog. The datasheet is `doc/datasheet.rst`, the de
 ## Results
 
 All figures come from one `signoff run signoff/gabtep.toml` of 2026-12-24, made by `.ci/run` on a
-clean clone of commit bdc62f8 with an empty HOME (run "CI bdc62f8"). The sample-and-hold and the
+clean clone of commit e4a8036 with an empty HOME (run "CI e4a8036"). The sample-and-hold and the
 enable comparators are simulated from their layouts' capacitance extraction ("core extracted"), and
 every other block is schematic with estimated wire loads. Each whole-circuit figure is a run from
 reset with the sequencer in Icarus through d_cosim. Model figures come from the tracker model with
@@ -73,7 +73,8 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 | trim steps left at either end, 10 mismatch samples | >= 2 | 2 | | | core extracted |
 | first closure after reset, TEG 2.4 V | <= 8 ms | | 6.35 ms | | core extracted |
 | TEG switch closures per ms, parked on a 1.3 V store | <= 10 | 0 | 0 | 0 | schematic |
-| power switch hysteresis | >= 20 mV | 45.4 mV | 41.0 mV | 48.8 mV | schematic |
+| power switch hysteresis | >= 20 mV | 45.7 mV | 41.4 mV | 49.4 mV | schematic |
+| largest drop across the parked TEG switch | <= 30 mV | 12.1 mV | 13.7 mV | 11.0 mV | schematic |
 | threshold buffer phase margin | >= 60 deg | 79.82 deg | 83.19 deg | 72.05 deg | schematic |
 | rail selector rebound after a load step | <= 25 % | 0 % | 0 % | 0 % | schematic |
 | bias settling after the store ramp | <= 500 us | 94.15 us | 97.19 us | 73.1 us | schematic |
@@ -90,8 +91,8 @@ comparator's trip; the PEG phase margin and idle load miss their limits. The pla
 caught, four in the front end's sign-off: the crossed select inputs (`source_select`), the crossed
 mux taps (the model row `teg_period_power`), the power switch's lost hysteresis
 (`switch_off_threshold`) and the sequencer's peak wait one cycle long (`logic_bench`); and one in
-the sample-and-hold's own sign-off, an open C2 unit in its layout (LVS). The test command took 37
-minutes (226 CPU-minutes) on 8 cores, over the 30 minutes aimed at. Rows that are not met, and parts
+the sample-and-hold's own sign-off, an open C2 unit in its layout (LVS). The test command took 36
+minutes (218 CPU-minutes) on 8 cores, over the 30 minutes aimed at. Rows that are not met, and parts
 not yet built, are listed in `signoff/pending`, which the test command prints.
 
 ## Tools
