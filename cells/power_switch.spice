@@ -4,7 +4,7 @@ xmp sto gate src well sg13_hv_pmos w={wp} l=0.45u ng=20 $ ron under 0.6 kohm at 
 xmb1 well sto src well sg13_hv_pmos w=2u l=0.45u $ well to src when src is higher
 xmb2 well src sto well sg13_hv_pmos w=2u l=0.45u $ well to sto when sto is higher
 xmt well gate src well sg13_hv_pmos w=2u l=0.45u $ well to src while closed, where xmb1 and xmb2 are both off
-xcwell well vss cap_cmim w=26u l=26u $ 1 pf, keeps the well within tens of mv through a gate edge at wp=100u
+xcwell well vss cap_cmim w=26u l=26u $ 1 pf, keeps the well within tens of mv through a gate edge of a 100 um switch, above the 60 um used
 xcw1 well vss cparasitic c=20f
 
 * forward detector, src against sto
