@@ -116,6 +116,39 @@ Run the tests (the project's unit tests, then `signoff run` on every configurati
 
 `make system CORNER=slow` runs the same bench at another locked corner.
 
+The test command is budgeted at 30 minutes on 8 cores. Every simulation runs on one thread, and
+`signoff run` starts them in the order of the rows that read them, so the locked rows' benches
+start first. The table gives each bench's CPU time in the clean-clone run of commit e4a8036, as
+printed by `tools/bench_times.py` at the end of the test command (218 CPU-minutes and 36 minutes
+of wall time in all, so the budget is not yet kept).
+
+| bench | runs | CPU s | longest run s |
+|---|---|---|---|
+| trim | 13 | 3843 | 318 |
+| system | 3 | 1694 | 571 |
+| peg_track | 3 | 1301 | 509 |
+| select | 93 | 1236 | 17 |
+| system_alone | 3 | 909 | 307 |
+| rectifier | 13 | 779 | 66 |
+| peg_system | 1 | 745 (stops at 40.6 of 62.5 ms) | 745 |
+| rect_start | 3 | 645 | 228 |
+| model | 3 | 590 | 204 |
+| startup | 1 | 236 | 236 |
+| peg_phase | 1 | 148 (two cases) | 148 |
+| hold | 1 | 105 | 105 |
+| switch_levels | 13 | 95 | 9 |
+| parked | 3 | 79 | 31 |
+| flow | 1 | 67 (two cores) | 67 |
+| the rest (rail, rail_loop, comparator, buffer, bias, logic) | 16 | 71 | 12 |
+| planted faults | 4 | 335 | 196 |
+
+A whole-circuit run costs about 7 ms of CPU per accepted time point, whatever its phase. In a
+tracked TEG cycle of 136 us about 2400 points are taken, nearly 900 of them within 100 ns of each
+switch edge (measured on a copy of the typical `system` run of that commit, which took 562 s of
+CPU for 79 386 points). The open interval, where nothing switches, costs little, so a faster
+clock through it saves under a tenth of a run. The tracking time before and after the 2 ms window
+is the part that a stated start can shorten.
+
 `make logic` runs the sequencer's self-checking bench and its reset test in Icarus
 (`benches/logic`). The bench compares every output with a reference model of the sequencer
 four times a cycle, over random `cmp`, `en` and `peak` from a fixed seed, and the reset test
