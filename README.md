@@ -142,9 +142,9 @@ of wall time in all, so the budget is not yet kept).
 | the rest (rail, rail_loop, comparator, buffer, bias, logic) | 16 | 71 | 12 |
 | planted faults | 4 | 335 | 196 |
 
-A whole-circuit run costs about 7 ms of CPU per accepted time point, whatever its phase. In a
-tracked TEG cycle of 136 us about 2400 points are taken, nearly 900 of them within 100 ns of each
-switch edge (measured on a copy of the typical `system` run of that commit, which took 562 s of
+A whole-circuit run costs about 7 ms of CPU per accepted time point, whatever its phase. In one
+tracked TEG cycle of 136 us, 2398 points were taken, 869 of them within 100 ns of the switch's
+opening command and 908 within 2 us of its closing (measured on a copy of the typical `system` run of that commit, which took 562 s of
 CPU for 79 386 points). The open interval, where nothing switches, costs little, so a faster
 clock through it saves under a tenth of a run. The tracking time before and after the 2 ms window
 is the part that a stated start can shorten.
