@@ -7,38 +7,46 @@ xdut teg pega pegb rect sto vddpin 0 clk rst_n 0 0 0 vddpin
 
 * generators and store
 xteg teg teg_source voc={teg_voc}
-xpeg pega pegb peg_source voc={peg_voc} phase={phase}
+xpeg pega pegb peg_source voc={peg_voc} phase=0
 crect rect 0 0.2u
 xstore sto vddpin store_supply
-* stated start, the TEG at open circuit and rect near the PEG's crest
-.ic v(teg)={teg_voc} v(xstore.charge)={vdd} v(sto)={vdd} v(rect)={peg_voc-0.05}
-.ic v(pega)={max(0, -peg_voc*cos(phase*3.14159265/180))} v(pegb)={max(0, peg_voc*cos(phase*3.14159265/180))}
 
-* Both diodes start armed, as a running rectifier is once each terminal has swung high since
-* the last crest. A diode that starts spent misses the only crest inside the interval at
-* phases from 120 deg.
+* The PEG has run before reset. Every case starts at the crest with terminal b high and its
+* current zero, where the operating point holds at any phase, and reset ends once the PEG has
+* turned through the case's phase and a further 100 us.
+.param release={100u + phase/(360*80)}
+.ic v(teg)={teg_voc} v(xstore.charge)={vdd} v(sto)={vdd}
+.ic v(pega)=0 v(pegb)={peg_voc}
+
+* rect starts 50 mV below the crest, lower than the running rectifier leaves it, so the
+* conduction phases before the strobe set the sampled level.
+.ic v(rect)={peg_voc-0.05}
+
+* Diode b has just conducted and is spent, diode a is armed, as a running rectifier holds them
+* at this crest.
 .ic v(xdut.xanalog.xrect.armeda)={peg_voc-0.05} v(xdut.xanalog.xrect.spenta)=0
-+ v(xdut.xanalog.xrect.armedb)={peg_voc-0.05} v(xdut.xanalog.xrect.spentb)=0
++ v(xdut.xanalog.xrect.heldas)=0
+.ic v(xdut.xanalog.xrect.armedb)=0 v(xdut.xanalog.xrect.spentb)={peg_voc-0.05}
++ v(xdut.xanalog.xrect.heldbs)={peg_voc-0.05}
 
 * clock and reset
 vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
-vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
+vrst rst_n 0 pwl(0 0 {release} 0 {release+50n} {vdd})
 
 * carry the case into the control block
 vorder order 0 {teg_voc - peg_voc}
-vphase phase 0 {phase}
+vrelease release 0 {release}
 vpeak peak_current 0 {6.2832*80*0.2u*peg_voc}
 
 .save v(order) v(rect) v(teg) v(xdut.strobe) v(xdut.sel) v(xdut.xanalog.teg8) v(xdut.xanalog.peg8)
-+ v(phase) v(peak_current) v(pega) v(pegb) v(xdut.xanalog.xrect.gatea) v(xdut.xanalog.xrect.gateb)
++ v(release) v(peak_current) v(pega) v(pegb) v(xdut.xanalog.xrect.gatea) v(xdut.xanalog.xrect.gateb)
 .option method=gear reltol=1e-4 chgtol=1e-17
 .control
-* Reset starts the first open interval at once, so the run pauses at its strobe and continues
-* only until the decision has reached sel.
-* The run starts from an operating point with the stated nodes held, not from uic. Under uic
-* no diode conducted in the interval with the PEG higher from 105 deg on.
+* The run pauses at the first strobe and continues only until the decision has reached sel.
+* It starts from an operating point with the stated nodes held, not from uic. Under uic no
+* diode conducted in the interval with the PEG higher from 105 deg on.
 stop when v(xdut.strobe) gt 0.6
-tran 10n 16m 0 2u
+tran 10n 24m 0 2u
 let run_end = time[length(time)-1] + 200u
 delete all
 stop when time gt $&run_end
@@ -48,7 +56,7 @@ resume
 meas tran first_strobe when v(xdut.strobe)=0.6 rise=1
 let strobe_end = first_strobe + 90u
 let decided = first_strobe + 190u
-let interval_start = first_strobe - 62*100u
+let interval_start = v(release)[0]
 meas tran teg8 find v(xdut.xanalog.teg8) at=$&strobe_end
 meas tran peg8 find v(xdut.xanalog.peg8) at=$&strobe_end
 meas tran sel_level find v(xdut.sel) at=$&decided
@@ -65,7 +73,7 @@ let on_a = v(xdut.xanalog.xrect.gatea) lt 0.5*v(rect)
 let on_b = v(xdut.xanalog.xrect.gateb) lt 0.5*v(rect)
 let conducting = on_a | on_b
 let inside = (time ge interval_start) & (time le strobe_end)
-let source = v(peak_current)[0]*sin(2*pi*80*time + v(phase)[0]*pi/180)
+let source = v(peak_current)[0]*sin(2*pi*80*time)
 let rail = v(rect)
 let across = v(pega) - v(pegb)
 let terminal_a = v(pega)

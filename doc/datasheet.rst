@@ -62,6 +62,11 @@ edge of ``peak`` (the end of a conduction phase), after a wait of at most 63 cyc
 half-cycle then lies inside the interval, and ``rect`` reaches its peak before the strobe at any PEG
 phase. Without a PEG the interval starts at once.
 
+The first interval after reset starts at once at any PEG phase. Once the rectifier has conducted in
+it, count 61 is held until the next rising edge of ``peak``, for at most 63 cycles, so the strobe
+follows the end of a conduction phase by the flag's two-stage synchroniser and one cycle. Without
+conduction in the interval the counts run straight through, as in the table above.
+
 Rectifier
 ~~~~~~~~~
 
@@ -156,7 +161,8 @@ Reset and start-up
 ~~~~~~~~~~~~~~~~~~
 
 Reset opens both switches and starts an interval at once, so a TEG alone starts switching about
-6.5 ms after reset. The first period after reset lasts 256 cycles, so that a PEG whose ``rect`` is
+6.5 ms after reset. With a PEG the first strobe waits for the end of a conduction phase, so the first
+closure comes up to 6.3 ms later. The first period after reset lasts 256 cycles, so that a PEG whose ``rect`` is
 still charging at the first decision is seen again 25.6 ms later.
 
 Pins
@@ -719,8 +725,8 @@ window, because the TEG's own 47 nF would otherwise enter the figure. The trimme
 mean of the source over three whole switching cycles from the second closure after the interval. The
 PEG harvest is measured over one whole PEG cycle of tracking in the first period after reset, with
 ``rect`` stated near its peak at the start, where the specification names four cycles. The PEG phase
-rows hold the first decision after reset with the PEG higher at 165 deg and the TEG higher at 0 deg,
-sources 100 mV apart.
+rows hold the first decision after reset over the whole phase sweep (26 cases, sources 100 mV apart),
+each run from the PEG's crest before reset with ``rect`` stated 50 mV below it.
 
 The ``parked`` bench starts from a stated state with the analog top alone. The hold carries VOC/8
 of a 2.4 V TEG, the enable latch is set, the TEG is at open circuit and the store at 1.3 V behind

@@ -35,6 +35,8 @@ module sequencer (
     logic half;
 
     wire peak_rise = peak_sync[1] & ~peak_sync[2];
+    wire first_wait = first_period & (count == 11'(INTERVAL - 3)) & (conducted | ~peak_sync[1])
+                      & ~peak_rise & (wait_count != 6'(PEAK_WAIT - 1));
     wire period_end = first_period ? (count == 11'(FIRST_PERIOD - 1))
                                    : (count == 11'(PERIOD - 1));
 
@@ -57,7 +59,14 @@ module sequencer (
 
             case (state)
                 OPEN_INTERVAL: begin
-                    count <= count + 1'b1;
+                    // The first interval after reset starts at once, so once the rectifier has
+                    // conducted its strobe waits for the end of a conduction phase, as later
+                    // intervals do at their start.
+                    if (first_wait) begin
+                        wait_count <= wait_count + 1'b1;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
                     if (count == 11'(INTERVAL - 2)) sel <= cmp;
                     if (count == 11'(INTERVAL - 1)) state <= TRACK;
                 end

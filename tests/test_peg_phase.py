@@ -35,6 +35,12 @@ class Cases(unittest.TestCase):
         self.assertEqual(selected[0], ("peg", 0))
         self.assertEqual(selected[-1], ("teg", 165))
 
+    def test_sweep_adds_odd_phases(self):
+        selected = peg_phase.sweep()
+        self.assertEqual(len(selected), 26)
+        self.assertEqual(selected[:24], peg_phase.cases())
+        self.assertEqual(selected[24:], [("peg", 127), ("peg", 172)])
+
     def test_subset_keeps_both_orders(self):
         self.assertEqual(peg_phase.cases((105, 135, 165)),
                          [("peg", 105), ("peg", 135), ("peg", 165), ("teg", 105), ("teg", 135), ("teg", 165)])

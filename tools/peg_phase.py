@@ -15,6 +15,8 @@ from trim import inline_includes, spiceinit
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "peg_phase.sp"
 PHASES = tuple(range(0, 180, 15))
+# phases off the 15 deg grid, to show that the start holds between its points
+ODD_CASES = (("peg", 127), ("peg", 172))
 HIGH_VOC = 3.0
 LOW_VOC = 2.9
 CASE_TIMEOUT = 3600
@@ -33,6 +35,11 @@ INPUTS = ("cells", "rtl", "layout", "benches/peg_phase.sp", "benches/generators.
 def cases(phases=PHASES):
     """Each phase with the PEG higher, then each with the TEG higher."""
     return [(higher, phase) for higher in ("peg", "teg") for phase in phases]
+
+
+def sweep():
+    """The grid in both orders and the odd phases."""
+    return cases() + list(ODD_CASES)
 
 
 def parse_cases(text):
@@ -143,20 +150,23 @@ def record_page(results, failed, made):
         "PEG phase at the first decision",
         "===============================",
         "",
-        "Reset starts the first open interval at once rather than at the end of a conduction phase, so",
-        "the PEG's crest can fall anywhere inside it. The interval lasts 64 cycles (6.4 ms), longer than",
-        "one PEG half-cycle, and always contains one crest. From that crest to the strobe ``rect`` sags on",
-        "its idle load, and the sag comes off the PEG's sample. Later intervals start at the end of a",
-        "conduction phase and are not covered here.",
+        "Reset starts the first open interval at once, so the PEG's crest can fall anywhere inside it.",
+        "Once the rectifier has conducted, the sequencer holds the interval at count 61 until the end",
+        "of a conduction phase (the rectifier's ``peak`` flag), for at most 63 cycles, so the strobe",
+        "follows a crest by the flag's synchroniser and one cycle, whatever the phase at reset. Later",
+        "intervals start at the end of a conduction phase and are not covered here.",
         "",
-        "Each case runs the whole front end from reset to its first decision, with the TEG and the PEG",
-        "0.1 V apart at 2.9 and 3.0 V and the PEG started at the phase given. The run starts from an",
-        "operating point with ``rect`` 50 mV below the PEG's crest, the TEG at open circuit, the",
-        "generator's terminals at the phase's levels and both diodes armed. The margin is the select",
-        "comparator's input difference at the strobe, signed toward the higher source. The load on",
-        "``rect`` is the current that leaves it inside the interval, while the rectifier idles and while",
-        "a diode conducts (the diode's own current taken out). The lead is the time from the end of the",
-        "last conduction in the interval to the strobe.",
+        "Each case runs the whole front end through reset to its first decision, with the TEG and the",
+        "PEG 0.1 V apart at 2.9 and 3.0 V. The phase is the PEG's phase 100 us before reset ends. The",
+        "PEG has run before reset. Every run starts from an operating point at the PEG's crest with",
+        "terminal b high, ``rect`` 50 mV below the crest, diode b spent and diode a armed, and the TEG",
+        "at open circuit, and reset is held until the PEG has turned through the case's phase. The",
+        "stated ``rect`` is lower than a running rectifier leaves it, so the conduction phases before",
+        "the strobe set the sampled level. The margin is the select comparator's input difference at",
+        "the strobe, signed toward the higher source. The load on ``rect`` is the current that leaves",
+        "it from the end of reset to the strobe, while the rectifier idles and while a diode conducts",
+        "(the diode's own current taken out). The lead is the time from the end of the last conduction",
+        "in the interval to the strobe.",
         "",
     ]
     lines += textwrap.wrap(f"The figures come from {made}, at the typical corner, with the sample-and-hold and the "
@@ -243,7 +253,7 @@ def main():
         selected = cases(tuple(int(value) for value in arguments.phases.split(",")))
         command = "python3 tools/peg_phase.py " + " ".join(sys.argv[1:])
     else:
-        selected = cases()
+        selected = sweep()
         command = f"make peg_phase JOBS={arguments.jobs}"
 
     work = Path(os.environ["SIGNOFF_DIR"])

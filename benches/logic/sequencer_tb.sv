@@ -24,6 +24,7 @@ module sequencer_tb;
     int period_length;
     bit waiting;
     int waited;
+    int held;
     bit conducted;
     bit [2:0] peak_seen;
     bit selected;
@@ -34,6 +35,7 @@ module sequencer_tb;
             period_length = FIRST_PERIOD;
             waiting = 0;
             waited = 0;
+            held = 0;
             conducted = 0;
             peak_seen = 3'b111;
             selected = 1;
@@ -63,7 +65,14 @@ module sequencer_tb;
                     position = 0;
                     note_interval_start(0);
                 end
+            end else if (period_length == FIRST_PERIOD && position == INTERVAL - 3
+                         && (conducted || low) && !rise && held != PEAK_WAIT - 1) begin
+                // first interval after reset, strobe held for the end of a conduction phase
+                held++;
+                if (low) conducted = 1;
             end else begin
+                if (period_length == FIRST_PERIOD && position == INTERVAL - 3)
+                    note_first_strobe(conducted || low, rise);
                 if (position == INTERVAL - 2) selected = cmp;
                 position++;
                 if (low) conducted = 1;
@@ -83,6 +92,15 @@ module sequencer_tb;
     int sel_loads [2];
     int switch_on [2];
     bit after_reset;
+    int first_at_once;
+    int first_on_peak;
+    int first_on_timeout;
+
+    function automatic void note_first_strobe(bit waits, bit on_peak);
+        if (!waits) first_at_once++;
+        else if (on_peak) first_on_peak++;
+        else first_on_timeout++;
+    endfunction
 
     function automatic void note_interval_start(bit on_peak);
         if (after_reset) first_periods++;
@@ -204,16 +222,27 @@ module sequencer_tb;
         run_mode(PEG, FIRST_PERIOD + 2 * PERIOD);
         apply_reset(1);
         run_mode(NO_PEG, FIRST_PERIOD + PERIOD);
+        apply_reset(2);
+        run_mode(PEG_STUCK_LOW, FIRST_PERIOD + PERIOD);
+        apply_reset(1);
+        run_mode(PEG_ONCE, FIRST_PERIOD + PERIOD);
+        apply_reset(3);
+        run_mode(PEG, FIRST_PERIOD + PERIOD);
 
         expect_coverage("three first periods", first_periods >= 3);
         expect_coverage("intervals at once", starts_at_once >= 4);
         expect_coverage("intervals on a peak edge", starts_on_peak >= 3);
         expect_coverage("intervals after the longest wait", starts_on_timeout >= 2);
+        expect_coverage("first strobes at once", first_at_once >= 2);
+        expect_coverage("first strobes on a peak edge", first_on_peak >= 2);
+        expect_coverage("first strobes after the longest wait", first_on_timeout >= 1);
         expect_coverage("sel loaded with 0 and 1", sel_loads[0] > 0 && sel_loads[1] > 0);
         expect_coverage("both switches on", switch_on[0] > 0 && switch_on[1] > 0);
 
         $display("intervals: at once %0d, on peak %0d, timed out %0d",
                  starts_at_once, starts_on_peak, starts_on_timeout);
+        $display("first strobes: at once %0d, on peak %0d, timed out %0d",
+                 first_at_once, first_on_peak, first_on_timeout);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
