@@ -11,10 +11,14 @@ xpeg pega pegb peg_source voc={peg_voc} phase=0
 crect rect 0 0.2u
 xstore sto vddpin store_supply
 
-* The PEG has run before reset. Every case starts at the crest with terminal b high and its
+* The PEG has run before reset. Every case starts at the crest with terminal b high and the PEG's
 * current zero, where the operating point holds at any phase, and reset ends once the PEG has
-* turned through the case's phase and a further 100 us.
-.param release={100u + phase/(360*80)}
+* turned through the case's phase and a further 100 us. Below 10 deg the strobe would follow the
+* first conduction after the stated start, so such a phase runs half a PEG cycle later, which
+* only exchanges the roles of the rectifier's two alike halves. The same operating point with
+* terminal a high failed.
+.param turn={phase < 10 ? phase + 180 : phase}
+.param release={100u + turn/(360*80)}
 .ic v(teg)={teg_voc} v(xstore.charge)={vdd} v(sto)={vdd}
 .ic v(pega)=0 v(pegb)={peg_voc}
 

@@ -458,3 +458,31 @@ one), so the floating middle node is not the cause. A bench with an ideal 50 nA 
 in place of the bias cell still stopped twice over the typical and slow corners (1.51 and 1.47 V),
 again naming ``nbias``, so the bias loop is not the cause either. Neither change was taken into the
 design, and the stops stay listed as open.
+
+Phase sweep start at the generator's phase
+------------------------------------------
+
+The phase sweep started each case from an operating point with the PEG's terminals stated at the
+levels of the case's phase and both diodes armed. On aa207b7 that operating point failed (gmin and
+source stepping) with the PEG higher at 15, 30 and 45 deg and the TEG higher at 135 deg, and the
+transient operating point that followed left the supplies near zero, so no strobe came. The source's
+current is far from zero at most phases, and it has no path at dc but through the rectifier. Every
+case now starts at the PEG's crest, where its current is zero, with diode b spent and diode a armed
+as a running rectifier holds them there, and reset is held until the PEG has turned through the
+case's phase. That operating point is the same for every phase. The mirrored start, at the crest
+with terminal a high, failed the same way.
+
+From that start the 0 deg case first strobed after the first conduction, at 10.01 mV against 8.79 mV
+for every case that strobed after a later one (make peg_phase on 9b1da8f), so the first conduction
+after the stated start still carried the start. A phase below 10 deg now runs half a PEG cycle
+later, which exchanges the roles of the two diodes, and the 0 deg cases then read 8.79 mV as well.
+
+First decision away from a crest
+--------------------------------
+
+The first interval after reset starts at once, so the strobe fell anywhere up to a whole PEG
+half-cycle after the last crest. On aa207b7 ``rect`` sagged up to 44 mV in that time at about 1.4 uA,
+and the select margin with the PEG higher fell from 10.0 mV at 0 deg to 4.96 mV at 165 deg, against
+5.6 mV. The sequencer now holds count 61 of the first interval, once the rectifier has conducted in
+it, until the end of the next conduction phase, as later intervals wait for it at their start.
+Without conduction the interval is unchanged, so a TEG alone keeps its start-up timing.
