@@ -1,5 +1,5 @@
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml %.rows.toml,$(CONFIGS))
 CORNER ?= tt
 JOBS ?= 8
 FLOW_CORES ?= 2

@@ -139,7 +139,7 @@ def main():
     parser.add_argument("--report", type=Path, help="report.json of the same run, for its verdicts")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.rst")
     args = parser.parse_args()
-    sides = row_sides([ROOT / "signoff" / "gabtep.limits.toml", ROOT / "signoff" / "gabtep.toml"])
+    sides = row_sides([ROOT / "signoff" / "gabtep.limits.toml", ROOT / "signoff" / "gabtep.rows.toml"])
     text = fill(args.datasheet.read_text(), read_values(args.values), sides, args.run,
                 read_units(args.values), read_verdicts(args.report) if args.report else None)
     args.datasheet.write_text(text)
