@@ -46,6 +46,7 @@ let teg_third_closure = -1
 meas tran teg_third_closure when v(xdut.sw_teg)=0.6 rise=3 from=7.5m to=9.5m
 let source_ok = (sel_end gt 0.6) & (peg_on lt 0.6) & (teg_third_closure gt 0)
 
+* latch edge count start
 * enable latch edges in the window
 let points = length(time)
 let later = time[1,points-1]
@@ -72,6 +73,7 @@ while vecmax(pending) gt 0
   end
   let pending = pending & (later gt edge_time)
 end
+* latch edge count end
 
 echo "teg_window_power_pct = $&teg_window_power_pct"
 echo "midpoint_error_pct = $&midpoint_error_pct"
