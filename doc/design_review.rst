@@ -282,7 +282,9 @@ list with its figure.
        the rectifier's turn-off on a reverse drop; ``tools/crossings.py`` compares figures with the
        locked limits.
      - medium
-     - The datasheet gives the turn-off at a forward drop of about 0.7 mV. The rest is open.
+     - The datasheet gives the turn-off at a forward drop of about 0.7 mV. ``make crossings`` runs
+       ``signoff run`` on the crossings configuration, and its page gives the sign-off's verdicts. The
+       rest is open.
      - ``system_alone``, ``select`` with its mismatch samples, ``make crossings``
    * - 9
      - With the PEG chosen, the power switch's first closure after the open interval pulls ``rect``

@@ -54,8 +54,11 @@ def run(term_a, term_b, gate_a="0 1.5 1m 1.5", gate_b="0 1.5 1m 1.5",
     return float(found[-1]) if found else None
 
 
-@unittest.skipIf(shutil.which("ngspice") is None, "ngspice is not installed")
 class ForwardOff(unittest.TestCase):
+    def setUp(self):
+        if shutil.which("ngspice") is None:
+            self.fail("ngspice is not installed, so the forward voltage measure can't be tested")
+
     def test_larger_terminal_wins_in_both_orders(self):
         self.assertAlmostEqual(run(pulse(1.0, 1.8, 0.3, 0.4), pulse(1.0, 1.6, 0.5, 0.6)), 0.3, places=3)
         self.assertAlmostEqual(run(pulse(1.0, 1.6, 0.3, 0.4), pulse(1.0, 1.8, 0.5, 0.6)), 0.3, places=3)
