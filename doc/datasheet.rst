@@ -879,7 +879,7 @@ the run that gave them, and the test command prints that list.
      - an ideal PEG switch and a fixed rectifier drop, so its amplitude sweep reads 94 to 104 % and
        is not a faithful record of the transistors.
    * - corner crossings
-     - ``doc/crossings.rst`` is from commit dbf1f0f, before the power switch's hysteresis, and is
-       not regenerated.
+     - at the fast_hot_low crossing the select bench stops at 10 us and both power switches open
+       below -10 mV of forward drop (``make crossings`` on f87fabb, ``doc/crossings.rst``).
    * - CI time
      - the clean-clone CI run takes longer than the 30 minutes aimed at on 8 cores.

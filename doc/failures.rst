@@ -458,3 +458,14 @@ one), so the floating middle node is not the cause. A bench with an ideal 50 nA 
 in place of the bias cell still stopped twice over the typical and slow corners (1.51 and 1.47 V),
 again naming ``nbias``, so the bias loop is not the cause either. Neither change was taken into the
 design, and the stops stay listed as open.
+
+Misses at the corner crossings
+------------------------------
+
+``make crossings`` on f87fabb (``signoff run sweeps/crossings.toml --only spec -j 2 -v``) found two
+faults at the fast_hot_low crossing, where fast devices run hot with the store at 1.1 V and
+best-case passives. The select bench stopped with "timestep too small" at 10.02 us, trouble with
+node ``nbias``, so ``source_select`` has no value there. In the switch_levels bench both power
+switches opened at a forward drop of -10.07 and -13.72 mV, below the -10 mV of
+``switch_off_threshold``, while every other corner and crossing gave -1.36 to -1.91 mV. Neither
+cause has been looked for yet, no fix is taken, and both are listed as open.

@@ -1,9 +1,10 @@
 import datetime
+import math
 import re
 import subprocess
 from pathlib import Path
 
-from crossings import parse_figures, stops
+from crossings import stops
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,6 +28,27 @@ END = "Simulation executed from .control section"
 EMPTY = re.compile(r"^\w+\s*=\s*$")
 TIMED_OUT = re.compile(r"had not finished after (\d+) minutes")
 CPU = re.compile(r"^cpu_seconds = ([.\d]+)$", re.MULTILINE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_START = re.compile(r"^([A-Za-z_]\w*)\s*=(.*)$")
+FIGURE = re.compile(rf"^\s*({NUMBER})((?:\s+(?:at|from|to|targ|trig)=\s*{NUMBER})*)\s*$")
+
+
+def parse_figures(text):
+    """Every 'name = number' line of an ngspice log, as {name: [values in order]}."""
+    figures = {}
+    for line in text.splitlines():
+        start = FIGURE_START.match(line.strip())
+        if not start:
+            continue
+        name, rest = start.groups()
+        match = FIGURE.match(rest)
+        if not match:
+            raise ValueError(f"unreadable figure line '{line.strip()}'")
+        value = float(match.group(1))
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {value}")
+        figures.setdefault(name, []).append(value)
+    return figures
 
 
 def read_sweep_run(log_text, signoff_output, names):
