@@ -486,3 +486,14 @@ and the select margin with the PEG higher fell from 10.0 mV at 0 deg to 4.96 mV 
 5.6 mV. The sequencer now holds count 61 of the first interval, once the rectifier has conducted in
 it, until the end of the next conduction phase, as later intervals wait for it at their start.
 Without conduction the interval is unchanged, so a TEG alone keeps its start-up timing.
+
+Misses at the corner crossings
+------------------------------
+
+``make crossings`` on f87fabb (``signoff run sweeps/crossings.toml --only spec -j 2 -v``) found two
+faults at the fast_hot_low crossing, where fast devices run hot with the store at 1.1 V and
+best-case passives. The select bench stopped with "timestep too small" at 10.02 us, trouble with
+node ``nbias``, so ``source_select`` has no value there. In the switch_levels bench both power
+switches opened at a forward drop of -10.07 and -13.72 mV, below the -10 mV of
+``switch_off_threshold``, while every other corner and crossing gave -1.36 to -1.91 mV. Neither
+cause has been looked for yet, no fix is taken, and both are listed as open.
