@@ -22,35 +22,39 @@ vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 .save v(voc) v(teg) v(sto) i(v.xstore.vcontrol) v(xdut.sel) v(xdut.sw_teg) v(xdut.sw_peg)
 .save v(xdut.en) v(xdut.xanalog.set) v(xdut.xanalog.reset)
 .control
-tran 10n 10m 0 1u uic
+* The switch's third closure comes at 6.74 ms at the typical corner and 6.86 ms at the slow one,
+* so tracking has settled by the window's start.
+tran 10n 9.1m 0 1u uic
+let window_start = 7.0m
+let window_end = 9.0m
 
 * tracking window
 * Power is taken in the TEG's resistance, not at its pin, so that the 47 nF inside the
 * generator, whose energy swings by up to 5% of a 2 ms window, does not enter the figure.
 let voc = v(voc)[0]
 let pteg = v(teg)*(voc - v(teg))/20k
-meas tran teg_power avg pteg from=7.5m to=9.5m
-meas tran teg_mean avg v(teg) from=7.5m to=9.5m
-meas tran teg_low min v(teg) from=7.5m to=9.5m
-meas tran teg_high max v(teg) from=7.5m to=9.5m
+meas tran teg_power avg pteg from=$&window_start to=$&window_end
+meas tran teg_mean avg v(teg) from=$&window_start to=$&window_end
+meas tran teg_low min v(teg) from=$&window_start to=$&window_end
+meas tran teg_high max v(teg) from=$&window_start to=$&window_end
 let pvdd = v(sto)*i(v.xstore.vcontrol)
-meas tran control_power avg pvdd from=7.5m to=9.5m
+meas tran control_power avg pvdd from=$&window_start to=$&window_end
 let teg_window_power_pct = 100*teg_power/(voc*voc/80k)
 let midpoint_error_pct = 100*(teg_mean/(voc/2) - 1)
 let control_power_uw = control_power*1e6
 
 * source choice
-meas tran sel_end find v(xdut.sel) at=9.9m
-meas tran peg_on max v(xdut.sw_peg) from=6.5m to=10m
+meas tran sel_end find v(xdut.sel) at=9.05m
+meas tran peg_on max v(xdut.sw_peg) from=6.5m to=9.1m
 let teg_third_closure = -1
-meas tran teg_third_closure when v(xdut.sw_teg)=0.6 rise=3 from=7.5m to=9.5m
+meas tran teg_third_closure when v(xdut.sw_teg)=0.6 rise=3 from=$&window_start to=$&window_end
 let source_ok = (sel_end gt 0.6) & (peg_on lt 0.6) & (teg_third_closure gt 0)
 
 * latch edge count start
 * enable latch edges in the window
 let points = length(time)
 let later = time[1,points-1]
-let window = (later ge 7.5m) & (later le 9.5m)
+let window = (later ge window_start) & (later le window_end)
 * The closing switch cuts the set pulse short near 0.65 V, so set and reset are taken at 0.4 V.
 let en_high = v(xdut.en) gt 0.6
 let set_high = v(xdut.xanalog.set) gt 0.4

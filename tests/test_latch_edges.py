@@ -23,6 +23,8 @@ xanalog ref analog
 .ends
 .control
 tran 100n 10m 0 1u
+let window_start = 7.5m
+let window_end = 9.5m
 {block}
 {echoes}
 .endc

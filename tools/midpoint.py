@@ -153,7 +153,7 @@ def page(runs, high, made):
     stores = ", ".join(f"{corner} {store:g} V" for corner, store in CORNER_STORE.items())
     paragraphs = [
         "The whole front end runs from reset with the TEG alone (the ``system_alone`` bench), and the figures "
-        "come from its tracking window from 7.5 to 9.5 ms. Each corner runs at its own store voltage "
+        "come from its tracking window from 7.0 to 9.0 ms. Each corner runs at its own store voltage "
         f"({stores}) over VOC from 2.4 to 3.3 V, and at the other ends of the store range with VOC at 2.4 and "
         "3.3 V.",
         f"The TEG is tracked while the lower threshold ({LOWER:g} VOC/2) lies at least {TRACKED_MARGIN * 1e3:.0f} mV "
