@@ -78,15 +78,25 @@ hold_curve: rtl layout
 datasheet_plots:
 	python3 tools/datasheet_plots.py
 
+# The configurations run side by side, so that the small ones fill the cores that the largest
+# leaves idle at its end. Each log is printed whole once its run is over.
 test: rtl layout
 	python3 -m unittest discover -s tests -v
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; \
+	for config in $(CONFIGS); do \
+		wait $$1 || status=1; shift; \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-		python3 tools/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; \
-	done
+		cat build/signoff/$$(basename $$config .toml).log; \
+		python3 tools/bench_times.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

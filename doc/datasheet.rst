@@ -311,6 +311,22 @@ nothing.
      - 1
      - core extracted
      - CI e4a8036
+   * - ``latch_flips_uncaused``
+     - enable latch edges with no set or reset edge, PEG at 2.6 V
+     - <= 0
+     -
+     -
+     -
+     - core extracted
+     - not yet run
+   * - ``latch_flips_uncaused_alone``
+     - the same, PEG absent
+     - <= 0
+     -
+     -
+     -
+     - core extracted
+     - not yet run
    * - ``teg_period_power``
      - TEG power over whole sample periods, of VOC^2/4R
      - >= 92 %

@@ -110,7 +110,8 @@ Run the whole circuit at the typical corner and print its figures:
 
     make system
 
-Run the tests (the project's unit tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the project's unit tests, then `signoff run` on every configuration in `signoff/`,
+side by side, with each log printed once its run is over):
 
     make test
 
