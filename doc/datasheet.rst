@@ -883,14 +883,13 @@ the run that gave them, and the test command prints that list.
        source choice read as 0 and the PEG power over 100 %, not yet analysed.
    * - midpoint sweep
      - one parked case of 20 (slow, store 1.1 V, VOC 2.4 V) stops at 7.23 ms.
-   * - PEG phase margin and idle load
-     - 4.96 mV against 5.6 mV, and 1.40 uA against 1 uA, at the worst phase of the cases that start.
-       ``make peg_phase`` reaches a decision in 18 of 24 cases; the others fail at their operating
-       point.
-   * - uncaused latch flips
-     - ``system_alone`` still runs at a relative tolerance of 1e-3, where the enable latch flipped
-       with no input (5 and 3 in two cases of the midpoint sweep), and no row holds the count at 0.
-       The latch-edge count has no test in ``tests/``.
+   * - PEG idle load
+     - 1.463 uA against 1 uA at the worst phase of ``make peg_phase JOBS=3`` on commit 5b78437,
+       where every one of the 26 cases decides correctly with at least 8.79 mV of margin.
+   * - whole-circuit tolerance
+     - ``startup``, the model's window run and the trim runs still run at a relative tolerance of
+       1e-3 and count no latch edges. ``system`` and ``system_alone`` run at 1e-4, and a row holds
+       their uncaused latch flips at 0.
    * - select comparator
      - a strobed two-stage comparator rather than a regenerative latch. An input under about 0.25 mV
        can leave ``cmp`` between levels.
