@@ -16,7 +16,7 @@ xstore sto vddpin store_supply
 vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
 vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 
-.option method=gear reltol=1e-3 chgtol=1e-17
+.option method=gear reltol=1e-4 chgtol=1e-17
 .save v(teg) v(sto) v(xdut.sw_teg) v(xdut.sample2) v(xdut.sel)
 .save v(xdut.xanalog.vhigh) v(xdut.xanalog.xswteg.gate)
 .control
