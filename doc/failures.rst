@@ -18,9 +18,10 @@ so the benches give 10 ns, which sets a small enough first step.
 Even so, whole-circuit runs stopped with "timestep too small" at scattered events (an enable
 comparator tripping, the first closure of a power switch against the 1.8 V between a settled TEG and
 the store, a rectifier diode turning off). Each stall moved or went away with the solver settings, so
-they are numerical. The whole-circuit benches run with Gear integration, a relative tolerance of 1e-3,
-an absolute current tolerance of 100 pA, a voltage tolerance of 10 uV and a 1 us maximum step, which
-ran every case that had stalled. The block benches keep a relative tolerance of 1e-4.
+they are numerical. The whole-circuit benches then ran with Gear integration, a relative tolerance of
+1e-3, an absolute current tolerance of 100 pA, a voltage tolerance of 10 uV and a 1 us maximum step,
+which ran every case that had stalled. That tolerance later proved too coarse for the enable latch
+(Uncaused latch flips at 1e-3). The block benches keep a relative tolerance of 1e-4.
 
 TEG power at the pin
 --------------------
@@ -497,3 +498,15 @@ node ``nbias``, so ``source_select`` has no value there. In the switch_levels be
 switches opened at a forward drop of -10.07 and -13.72 mV, below the -10 mV of
 ``switch_off_threshold``, while every other corner and crossing gave -1.36 to -1.91 mV. Neither
 cause has been looked for yet, no fix is taken, and both are listed as open.
+
+Uncaused latch flips at 1e-3
+----------------------------
+
+With chgtol at 1e-17 C, ``system_alone`` at a relative tolerance of 1e-3 still gave 5 enable latch
+edges with no set or reset edge in the 5 us before (make midpoint_sweep on 3e17bad, typical corner,
+store at 1.1 V, VOC 2.4 V) and 3 with VOC at 2.7 V, each after rejected steps. ``system`` at 1e-4 gave
+none at any corner. ``system_alone``, ``startup`` and the model's window run now run at 1e-4, and the
+rows ``latch_flips_uncaused`` and ``latch_flips_uncaused_alone`` hold the count at 0 in ``system``
+and ``system_alone``. The tracking window moved to 7.0 to 9.0 ms, after the third closure at every
+corner that was run (6.74 ms at the typical corner and 6.86 ms at the slow one), so the two benches
+end at 9.1 ms and cost no more CPU than before. The trim runs are still at 1e-3.
