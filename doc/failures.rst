@@ -509,4 +509,5 @@ none at any corner. ``system_alone``, ``startup`` and the model's window run now
 rows ``latch_flips_uncaused`` and ``latch_flips_uncaused_alone`` hold the count at 0 in ``system``
 and ``system_alone``. The tracking window moved to 7.0 to 9.0 ms, after the third closure at every
 corner that was run (6.74 ms at the typical corner and 6.86 ms at the slow one), so the two benches
-end at 9.1 ms and cost no more CPU than before. The trim runs are still at 1e-3.
+end at 9.1 ms. ``system_alone`` at the typical corner then took 412 s on a loaded machine against
+302 s at 1e-3 over 10 ms in CI on e4a8036 (signoff sim on a copy of dd08d13). The trim runs are still at 1e-3.
