@@ -151,15 +151,15 @@ class DeckText(unittest.TestCase):
 
     def test_run_stops_after_the_measured_cycles(self):
         text = trim.deck_text(".temp 27\n", "/tmp/cells.spice", 3.0, 8, 2.98)
-        stop = "stop when time > 1000u when v(xdut.sw_teg) > 0.9\n"
+        stop = "stop when time > 830u when v(xdut.sw_teg) > 0.9\n"
         self.assertEqual(text.count(stop), 1)
         self.assertLess(text.index(stop), text.index("tran 10n 1.45m 0 1u uic"))
         self.assertIn("v(xdut.sw_teg)=0.6 rise=1 td=0.6m", text)
-        self.assertIn("v(xdut.sw_teg)=0.6 rise=4 td=0.6m", text)
-        self.assertNotIn("rise=5", text)
+        self.assertIn("v(xdut.sw_teg)=0.6 rise=3 td=0.6m", text)
+        self.assertNotIn("rise=4", text)
 
     def test_load_run_replaces_the_control_block(self):
-        text = trim.load_deck_text(".temp 27\n", "/tmp/cells.spice", 3.0, 8)
+        text = trim.load_deck_text(".temp 27\n", "/tmp/cells.spice", 3.0)
         self.assertIn(".ic v(teg)=3.000000 ", text)
         self.assertEqual(text.count(".control"), 1)
         self.assertEqual(text.count(".endc"), 1)
@@ -168,6 +168,59 @@ class DeckText(unittest.TestCase):
         self.assertNotIn("midpoint_error_pct", text)
         self.assertNotIn("stop when", text)
         self.assertIn("vload teg tegpin 0", text)
+
+    def test_load_run_keeps_the_middle_code(self):
+        text = trim.load_deck_text(".temp 27\n", "/tmp/cells.spice", 3.3)
+        self.assertIn("vtrim0 trim0 0 {0*vdd}", text)
+        self.assertIn("vtrim2 trim2 0 {0*vdd}", text)
+        self.assertIn("vtrim3 trim3 0 {1*vdd}", text)
+        self.assertEqual(text, trim.load_deck_text(".temp 27\n", "/tmp/cells.spice", 3.3))
+        self.assertNotEqual(text, trim.load_deck_text(".temp 27\n", "/tmp/cells.spice", 3.0))
+
+
+class RepeatedDecks(unittest.TestCase):
+    def setUp(self):
+        self.runs = []
+
+    def run_deck(self, work, name, text):
+        self.runs.append(name)
+        return f"log of {name}"
+
+    def test_same_text_runs_once(self):
+        decks = trim.Decks(Path("/tmp"), self.run_deck)
+        self.assertEqual(decks.log("untrimmed", "deck a"), "log of untrimmed")
+        self.assertEqual(decks.log("trimmed_3", "deck a"), "log of untrimmed")
+        self.assertEqual(self.runs, ["untrimmed"])
+
+    def test_other_text_runs_in_either_order(self):
+        for first, second in (("deck a", "deck b"), ("deck b", "deck a")):
+            self.runs = []
+            decks = trim.Decks(Path("/tmp"), self.run_deck)
+            self.assertEqual(decks.log("one", first), "log of one")
+            self.assertEqual(decks.log("two", second), "log of two")
+            self.assertEqual(self.runs, ["one", "two"])
+
+    def test_text_differing_in_one_character_runs(self):
+        decks = trim.Decks(Path("/tmp"), self.run_deck)
+        decks.log("untrimmed", ".temp 27\n.param vdd=1.2\n")
+        decks.log("trimmed_3", ".temp 27\n.param vdd=1.3\n")
+        self.assertEqual(self.runs, ["untrimmed", "trimmed_3"])
+
+    def test_name_with_other_text_fails(self):
+        decks = trim.Decks(Path("/tmp"), self.run_deck)
+        decks.log("trimmed_3", "deck a")
+        with self.assertRaises(ValueError):
+            decks.log("trimmed_3", "deck b")
+
+    def test_failed_run_is_not_kept(self):
+        def failing(work, name, text):
+            raise RuntimeError("ngspice failed")
+
+        decks = trim.Decks(Path("/tmp"), failing)
+        with self.assertRaises(RuntimeError):
+            decks.log("untrimmed", "deck a")
+        decks.run = self.run_deck
+        self.assertEqual(decks.log("trimmed_3", "deck a"), "log of trimmed_3")
 
 
 if __name__ == "__main__":

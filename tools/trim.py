@@ -18,7 +18,7 @@ TEG_RESISTANCE = 20e3
 # measured cycles
 # Every corner closes for the second time by 0.65 ms, with cycles of 120 to 156 us. The bounds
 # leave some margin, and a run beyond them fails on its last measure.
-MEASURED_CYCLES = 3
+MEASURED_CYCLES = 2
 SECOND_CLOSURE_BY = 0.66e-3
 LONGEST_CYCLE = 170e-6
 
@@ -133,8 +133,8 @@ def deck_text(header, netlist, voc, code, teg_start):
     return f"{title}\n{header}.include {netlist}\n{rest}"
 
 
-def load_deck_text(header, netlist, voc, code):
-    text = deck_text(header, netlist, voc, code, voc)
+def load_deck_text(header, netlist, voc):
+    text = deck_text(header, netlist, voc, NOMINAL_CODE, voc)
     text, count = re.subn(r"^\.control$.*?^\.endc$", lambda match: LOAD_CONTROL, text,
                           flags=re.MULTILINE | re.DOTALL)
     if count != 1:
@@ -163,10 +163,34 @@ def run_deck(work, name, text):
     return text
 
 
-def midpoint(work, name, header, netlist, voc, code):
-    load_log = run_deck(work, f"{name}_load", load_deck_text(header, netlist, voc, code))
+class Decks:
+    """Runs each deck text once and gives its log again when the same text comes back."""
+
+    def __init__(self, work, run=run_deck):
+        self.work = work
+        self.run = run
+        self.names = {}
+        self.logs = {}
+
+    def log(self, name, text):
+        if name in self.names and self.names[name] != text:
+            raise ValueError(f"deck {name} was already written with other text")
+        self.names[name] = text
+        if text not in self.logs:
+            self.logs[text] = (name, self.run(self.work, name, text))
+        else:
+            print(f"{name} has the text of {self.logs[text][0]}, whose log is used", file=sys.stderr)
+        return self.logs[text][1]
+
+
+def midpoint(decks, name, header, netlist, voc, code):
+    # The load run keeps the middle code, so at the trim conditions the trimmed 3.0 V run shares
+    # the untrimmed one's. A code moves the taps and not the string's total. With codes 7 and 8
+    # the TEG's load read 1.20447 uA both in typical sample 1 and 1.41346 and 1.41348 uA in fast
+    # sample 1 (signoff sim on eaa354b).
+    load_log = decks.log(f"{name}_load", load_deck_text(header, netlist, voc))
     start = settled_teg(load_log, voc)
-    return parse_midpoint(run_deck(work, name, deck_text(header, netlist, voc, code, start)))
+    return parse_midpoint(decks.log(name, deck_text(header, netlist, voc, code, start)))
 
 
 def main():
@@ -177,12 +201,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     (work / ".spiceinit").write_text(spiceinit())
 
+    decks = Decks(work)
     trim_header = corner_header(header, TRIM_TEMP, TRIM_VDD)
-    untrimmed = midpoint(work, "untrimmed", trim_header, netlist, VOC_LEVELS[0], NOMINAL_CODE)
+    untrimmed = midpoint(decks, "untrimmed", trim_header, netlist, VOC_LEVELS[0], NOMINAL_CODE)
     code = trim_code(untrimmed)
 
     own_header = corner_header(header, temp, vdd)
-    trimmed = [midpoint(work, f"trimmed_{voc:g}", own_header, netlist, voc, code)
+    trimmed = [midpoint(decks, f"trimmed_{voc:g}", own_header, netlist, voc, code)
                for voc in VOC_LEVELS]
 
     print(f"untrimmed_error_pct = {abs(untrimmed):.4f}")
