@@ -486,3 +486,24 @@ and the select margin with the PEG higher fell from 10.0 mV at 0 deg to 4.96 mV 
 5.6 mV. The sequencer now holds count 61 of the first interval, once the rectifier has conducted in
 it, until the end of the next conduction phase, as later intervals wait for it at their start.
 Without conduction the interval is unchanged, so a TEG alone keeps its start-up timing.
+
+Trim load run from an operating point
+-------------------------------------
+
+The ``trim`` bench finds the TEG's level under the circuit's load with a 60 us transient from empty
+nodes, which costs about 22 s of CPU. An operating point of the same deck was tried in its place at
+the typical corner (decks of ``signoff sim`` on eaa354b, rerun by hand). With the store as its 47
+uF, which has no path at dc, gmin stepping settled on 0.498 uA of load against the transient's 1.088
+uA. With the store held by a source, gmin and source stepping both failed on a singular matrix at
+the dividers' internal nodes, and the transient operating point that followed took 21 s and read
+1.084 uA (11 s with a 1 TOhm shunt on every node). The load run stays a transient.
+
+Trim run stated from the load run
+---------------------------------
+
+A whole-circuit run spends about 13 of its 65 s of CPU in its first 20 us, most of it within the
+first microsecond of start-up from empty nodes. The untrimmed run at the typical corner was started
+with its 405 circuit nodes stated at the values that the load run held at 59.4 us. ngspice takes no
+``.ic`` on the internal nodes of the kit's device models, which therefore start at zero, and the
+start-up stayed. The run took 72 s of CPU against 65 s and its midpoint moved from -0.2025 to
+-0.1751 %, so that start was not kept.

@@ -151,19 +151,20 @@ class DeckText(unittest.TestCase):
 
     def test_run_stops_after_the_measured_cycles(self):
         text = trim.deck_text(".temp 27\n", "/tmp/cells.spice", 3.0, 8, 2.98)
-        stop = "stop when time > 830u when v(xdut.sw_teg) > 0.9\n"
+        stop = "stop when time > 1000u when v(xdut.sw_teg) > 0.9\n"
         self.assertEqual(text.count(stop), 1)
         self.assertLess(text.index(stop), text.index("tran 10n 1.45m 0 1u uic"))
         self.assertIn("v(xdut.sw_teg)=0.6 rise=1 td=0.6m", text)
-        self.assertIn("v(xdut.sw_teg)=0.6 rise=3 td=0.6m", text)
-        self.assertNotIn("rise=4", text)
+        self.assertIn("v(xdut.sw_teg)=0.6 rise=4 td=0.6m", text)
+        self.assertNotIn("rise=5", text)
 
     def test_load_run_replaces_the_control_block(self):
         text = trim.load_deck_text(".temp 27\n", "/tmp/cells.spice", 3.0)
         self.assertIn(".ic v(teg)=3.000000 ", text)
         self.assertEqual(text.count(".control"), 1)
         self.assertEqual(text.count(".endc"), 1)
-        self.assertIn("tran 10n 60u 0 1u uic", text)
+        self.assertIn("tran 10n 40u 0 1u uic", text)
+        self.assertIn("from=30u to=40u", text)
         self.assertIn("teg_load_ua", text)
         self.assertNotIn("midpoint_error_pct", text)
         self.assertNotIn("stop when", text)

@@ -18,15 +18,16 @@ TEG_RESISTANCE = 20e3
 # measured cycles
 # Every corner closes for the second time by 0.65 ms, with cycles of 120 to 156 us. The bounds
 # leave some margin, and a run beyond them fails on its last measure.
-MEASURED_CYCLES = 2
+MEASURED_CYCLES = 3
 SECOND_CLOSURE_BY = 0.66e-3
 LONGEST_CYCLE = 170e-6
 
 # The stated start needs the TEG's level under the circuit's own load, which this short run
-# finds with the sequencer still in reset.
+# finds in the open interval after reset. The load has settled by 30 us, and at 27 C with each
+# process its mean over 30 to 40 us read within 0.02% of the mean over 30 to 60 us.
 LOAD_CONTROL = """.control
-tran 10n 60u 0 1u uic
-meas tran teg_load avg i(vload) from=30u to=60u
+tran 10n 40u 0 1u uic
+meas tran teg_load avg i(vload) from=30u to=40u
 let teg_load_ua = 1e6*teg_load
 echo "teg_load_ua = $&teg_load_ua"
 .endc"""
