@@ -723,6 +723,9 @@ nothing.
 The window power is taken from the current in the TEG's 20 kOhm, as v (VOC - v) / R over a 2 ms
 window, because the TEG's own 47 nF would otherwise enter the figure. The trimmed midpoint is the
 mean of the source over three whole switching cycles from the second closure after the interval. The
+TEG starts at its open-circuit voltage less the drop of the circuit's load in its 20 kOhm, which a 40
+us run at trim code 8 finds first. A deck that repeats within one corner's or sample's trim run is
+simulated once, as the trimmed 3.0 V run with code 8 is the untrimmed run at the typical corner. The
 PEG harvest is measured over one whole PEG cycle of tracking in the first period after reset, with
 ``rect`` stated near its peak at the start, where the specification names four cycles. The PEG phase
 rows hold the first decision after reset over the whole phase sweep (26 cases, sources 100 mV apart),

@@ -507,3 +507,14 @@ with its 405 circuit nodes stated at the values that the load run held at 59.4 u
 ``.ic`` on the internal nodes of the kit's device models, which therefore start at zero, and the
 start-up stayed. The run took 72 s of CPU against 65 s and its midpoint moved from -0.2025 to
 -0.1751 %, so that start was not kept.
+
+Two measured cycles in the trim bench
+-------------------------------------
+
+To save about 10 s of CPU in each of the trim bench's whole-circuit runs, its mean was taken over two
+switching cycles instead of three (``signoff sim`` of ``trim`` on ee01e25 against the same on
+eaa354b). At the typical and slow corners and in two typical mismatch samples every figure moved by
+at most 0.0005 points. At the fast corner the untrimmed midpoint moved from +0.109 to +0.326 % and
+the trimmed one at 3.3 V from +0.189 to +0.062 %, because the cycle after the second closure is not
+yet steady there and weighs more in a shorter mean. That move is 30 % of a trim step, and it left the
+untrimmed figure 0.05 points from the next code, so the mean keeps three cycles.
