@@ -188,7 +188,7 @@ def midpoint(decks, name, header, netlist, voc, code):
     # The load run keeps the middle code, so at the trim conditions the trimmed 3.0 V run shares
     # the untrimmed one's. A code moves the taps and not the string's total. With codes 7 and 8
     # the TEG's load read 1.20447 uA both in typical sample 1 and 1.41346 and 1.41348 uA in fast
-    # sample 1 (signoff sim on eaa354b).
+    # sample 1 (decks of signoff sim on eaa354b, the fast one rerun at code 8).
     load_log = decks.log(f"{name}_load", load_deck_text(header, netlist, voc))
     start = settled_teg(load_log, voc)
     return parse_midpoint(decks.log(name, deck_text(header, netlist, voc, code, start)))
