@@ -511,3 +511,35 @@ and ``system_alone``. The tracking window moved to 7.0 to 9.0 ms, after the thir
 corner that was run (6.74 ms at the typical corner and 6.86 ms at the slow one), so the two benches
 end at 9.1 ms. ``system_alone`` at the typical corner then took 412 s on a loaded machine against
 302 s at 1e-3 over 10 ms in CI on e4a8036 (signoff sim on a copy of dd08d13). The trim runs are still at 1e-3.
+
+Trim load run from an operating point
+-------------------------------------
+
+The ``trim`` bench finds the TEG's level under the circuit's load with a 60 us transient from empty
+nodes, which costs about 22 s of CPU. An operating point of the same deck was tried in its place at
+the typical corner (decks of ``signoff sim`` on eaa354b, rerun by hand). With the store as its 47
+uF, which has no path at dc, gmin stepping settled on 0.498 uA of load against the transient's 1.088
+uA. With the store held by a source, gmin and source stepping both failed on a singular matrix at
+the dividers' internal nodes, and the transient operating point that followed took 21 s and read
+1.084 uA (11 s with a 1 TOhm shunt on every node). The load run stays a transient.
+
+Trim run stated from the load run
+---------------------------------
+
+A whole-circuit run spends about 13 of its 65 s of CPU in its first 20 us, most of it within the
+first microsecond of start-up from empty nodes. The untrimmed run at the typical corner was started
+with its 405 circuit nodes stated at the values that the load run held at 59.4 us. ngspice takes no
+``.ic`` on the internal nodes of the kit's device models, which therefore start at zero, and the
+start-up stayed. The run took 72 s of CPU against 65 s and its midpoint moved from -0.2025 to
+-0.1751 %, so that start was not kept.
+
+Two measured cycles in the trim bench
+-------------------------------------
+
+To save about 10 s of CPU in each of the trim bench's whole-circuit runs, its mean was taken over two
+switching cycles instead of three (``signoff sim`` of ``trim`` on ee01e25 against the same on
+eaa354b). At the typical and slow corners and in two typical mismatch samples every figure moved by
+at most 0.0005 points. At the fast corner the untrimmed midpoint moved from +0.109 to +0.326 % and
+the trimmed one at 3.3 V from +0.189 to +0.062 %, because the cycle after the second closure is not
+yet steady there and weighs more in a shorter mean. That move is 30 % of a trim step, and it left the
+untrimmed figure 0.05 points from the next code, so the mean keeps three cycles.
