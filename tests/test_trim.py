@@ -119,8 +119,8 @@ class CornerHeader(unittest.TestCase):
 
 class StopAfter(unittest.TestCase):
     def test_known_bounds(self):
-        self.assertAlmostEqual(trim.stop_after(3), 1.0e-3, places=12)
-        self.assertAlmostEqual(trim.stop_after(4), 1.17e-3, places=12)
+        self.assertAlmostEqual(trim.stop_after(3), 1.04e-3, places=12)
+        self.assertAlmostEqual(trim.stop_after(4), 1.21e-3, places=12)
 
     def test_single_cycle_waits_for_the_second_closure(self):
         self.assertAlmostEqual(trim.stop_after(1), trim.SECOND_CLOSURE_BY, places=12)
@@ -151,7 +151,7 @@ class DeckText(unittest.TestCase):
 
     def test_run_stops_after_the_measured_cycles(self):
         text = trim.deck_text(".temp 27\n", "/tmp/cells.spice", 3.0, 8, 2.98)
-        stop = "stop when time > 1000u when v(xdut.sw_teg) > 0.9\n"
+        stop = "stop when time > 1040u when v(xdut.sw_teg) > 0.9\n"
         self.assertEqual(text.count(stop), 1)
         self.assertLess(text.index(stop), text.index("tran 10n 1.45m 0 1u uic"))
         self.assertIn("v(xdut.sw_teg)=0.6 rise=1 td=0.6m", text)
