@@ -1,7 +1,7 @@
 .subckt divider src tap4 tap8 trim0 trim1 trim2 trim3 vhigh vdd vss stretch=1
 * string of 375 kohm units, unstretched
-* Stretched fourfold, the /8 tap reads 0.05 % under the unstretched string's at codes 0 and 8
-* and 0.1 % under at code 15 (operating point at 3 V, typical corner).
+* Stretched twofold, the /8 tap reads 0.03 % under the unstretched string's at code 8, within
+* 0.01 % at code 0 and 0.06 % under at code 15 (operating points at 2.4 and 3 V, typical corner).
 xr0 vss a vss rhigh w=2u l={529.3u*stretch} $ unit, 2 um wide for matching
 * The taps sit 2 % above /8, because the loop's untrimmed midpoint at code 8 read 2 % low.
 xr1 a t0 vss rhigh w=2u l={486.94u*stretch} $ 0.92 unit, tap t0 at 0.96 of /8

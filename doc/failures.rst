@@ -486,3 +486,29 @@ and the select margin with the PEG higher fell from 10.0 mV at 0 deg to 4.96 mV 
 5.6 mV. The sequencer now holds count 61 of the first interval, once the rectifier has conducted in
 it, until the end of the next conduction phase, as later intervals wait for it at their start.
 Without conduction the interval is unchanged, so a TEG alone keeps its start-up timing.
+
+Crowbar current in the spent latches
+------------------------------------
+
+With the rectifier idle in the open interval, ``rect`` carried 1.30 to 1.45 uA at the typical corner
+(make peg_phase on 5b78437). Ammeters on each block's pin in a copy of the PEG-higher cases at 90 and
+165 deg put 0.25 to 0.36 uA of it in the rectifier's spent latches. Each latch's set gate is a nor
+of plain minimum devices with the other PEG terminal on one input, and that terminal passes slowly
+through mid-rail twice a PEG cycle, so both halves of the gate conducted for milliseconds. The gate's
+pull-up now runs through a 5 nA copy of the rectifier's reference. The latch currents fell to
+0.007 uA, the latch clears with the terminal at 0.52 V instead of near mid-rail, and it still sets
+2 us after its diode's gate falls.
+
+PEG divider on rect
+-------------------
+
+The PEG's divider was the TEG's 5.8 MOhm string and drew 0.49 uA from ``rect`` between crests, the
+largest load there. Stretching its resistors to four times their length at the same 2 um width cut
+it to 0.12 uA, but the select bench then stopped with "timestep too small" at the fast corner in
+mismatch sample 19, at the strobe's falling edge (110.025 us, "trouble with node nbias"). A string
+1 um wide and twice as long had stopped sample 20 at the typical corner at the strobe's rising edge,
+and a string 0.5 um wide at its length stopped that sample in another case. In each stop the saved
+nodes show only the bench's strobe driver moving over the last accepted points. The same deck with
+the unstretched string, or with the strobe's falling edge moved 1 ns later, runs through, so the stop
+follows the step sequence and not a loop of the circuit. The string is now stretched twofold at
+2 um, which ran all 30 mismatch samples at each corner, and draws 0.25 uA.
