@@ -48,15 +48,11 @@ xdl dd sink vss vss sg13_hv_nmos w=4u l=1u $ clamp limit, about forty units
 * Set from the gate itself, spent rises microseconds after nota has settled low and opened the
 * clamp's series switch. A set taken from the driver input clamped the comparator in the middle
 * of a slow turn-on and left the half-cycle to the body diode.
-* The nor that takes the other terminal pulls up through a 5 nA limit. Its input crosses
-* mid-rail slowly twice a cycle, and with plain devices that crowbar drew about 0.3 uA from rect
-* while the rectifier idled. The clear now comes with the terminal near 0.5 V.
 xca1 cona gatea rect rect sg13_hv_pmos w=0.5u l=1u $ gate sense, minimum hv
 xca2 cona gatea vss vss sg13_hv_nmos w=0.5u l=1u $ gate sense, minimum hv
 xcb1 conb gateb rect rect sg13_hv_pmos w=0.5u l=1u $ gate sense, minimum hv
 xcb2 conb gateb vss vss sg13_hv_nmos w=0.5u l=1u $ gate sense, minimum hv
-xla0 la0 ref rect rect sg13_hv_pmos w=2u l=4u $ limit, about 5 na from the reference
-xla1 la1 pegb la0 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xla1 la1 pegb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla2 spenta armeda la1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla3 spenta pegb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla4 spenta armeda vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
@@ -64,8 +60,7 @@ xla5 la5 cona rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla6 armeda heldas la5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla7 armeda cona vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla8 armeda heldas vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
-xlb0 lb0 ref rect rect sg13_hv_pmos w=2u l=4u $ limit, about 5 na from the reference
-xlb1 lb1 pega lb0 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
+xlb1 lb1 pega rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb2 spentb armedb lb1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb3 spentb pega vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb4 spentb armedb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
@@ -184,10 +179,8 @@ xw24 conb vss cparasitic c=2f
 xw25 ha vss cparasitic c=1f
 xw26 hb vss cparasitic c=1f
 xw27 la1 vss cparasitic c=1f
-xw41 la0 vss cparasitic c=1f
 xw28 la5 vss cparasitic c=1f
 xw29 lb1 vss cparasitic c=1f
-xw42 lb0 vss cparasitic c=1f
 xw30 lb5 vss cparasitic c=1f
 xw31 spentan vss cparasitic c=2f
 xw32 spentbn vss cparasitic c=2f
