@@ -86,10 +86,7 @@ diode's own gate once it has turned on and is cleared when the other PEG termina
 it is set, the comparator is clamped off, so a diode that turned off before its current ended does
 not turn on again in the same half-cycle. The latch holds its state through a
 current-starved stage that slews its 20 fF at most 2.5 V/us, so a comparator trip cannot flip it
-within one solver step. The latch's input gate that takes the other PEG terminal pulls up through a
-5 nA copy of the reference. That terminal passes slowly through mid-rail twice a cycle, and a plain
-gate drew up to 0.36 uA of crowbar current from ``rect`` there. The latch now clears once that
-terminal reaches about 0.5 V.
+within one solver step.
 
 A terminal must not be left far above ``rect`` with its diode off, because the diode's drain
 junction into the well on ``rect`` would then conduct, and in silicon that junction is the emitter of

@@ -490,19 +490,22 @@ Without conduction the interval is unchanged, so a TEG alone keeps its start-up 
 Crowbar current in the spent latches
 ------------------------------------
 
-With the rectifier idle in the open interval, ``rect`` carried 1.30 to 1.45 uA at the typical corner
-(make peg_phase on 5b78437). Ammeters on each block's pin in a copy of the PEG-higher cases at 90 and
-165 deg put 0.25 to 0.36 uA of it in the rectifier's spent latches. Each latch's set gate is a nor
+With the rectifier idle in the open interval, ``rect`` carries 1.31 and 1.45 uA at the typical
+corner in the phase sweep's cases with the PEG higher at 165 and 90 deg (eaa354b). Ammeters on each
+block's pin in copies of those two cases put 0.25 and 0.36 uA of it in the rectifier's spent latches. Each latch's set gate is a nor
 of plain minimum devices with the other PEG terminal on one input, and that terminal passes slowly
-through mid-rail twice a PEG cycle, so both halves of the gate conducted for milliseconds. The gate's
-pull-up now runs through a 5 nA copy of the rectifier's reference. The latch currents fell to
-0.007 uA, the latch clears with the terminal at 0.52 V instead of near mid-rail, and it still sets
-2 us after its diode's gate falls.
+through mid-rail twice a PEG cycle, so both halves of the gate conduct for milliseconds. A pull-up
+through a 5 nA copy of the rectifier's reference cut the latch currents to 0.007 uA, moved the clear
+to the terminal at 0.52 V and still set the latch 2 us after its diode's gate fell, and the
+rectifier bench met its rows with it. In the phase sweep, however, 7 of 26 cases stopped with
+"timestep too small" (cause unrecorded) exactly as the clearing terminal passed 0.519 V, where the
+latch's output crosses slowly on its 5 nA. The limited pull-up was taken out, and the crowbar
+current stays.
 
 PEG divider on rect
 -------------------
 
-The PEG's divider was the TEG's 5.8 MOhm string and drew 0.49 uA from ``rect`` between crests, the
+The PEG's divider is the TEG's 5.8 MOhm string and draws 0.49 uA from ``rect`` between crests, the
 largest load there. Stretching its resistors to four times their length at the same 2 um width cut
 it to 0.12 uA, but the select bench then stopped with "timestep too small" at the fast corner in
 mismatch sample 19, at the strobe's falling edge (110.025 us, "trouble with node nbias"). A string
@@ -510,5 +513,8 @@ mismatch sample 19, at the strobe's falling edge (110.025 us, "trouble with node
 and a string 0.5 um wide at its length stopped that sample in another case. In each stop the saved
 nodes show only the bench's strobe driver moving over the last accepted points. The same deck with
 the unstretched string, or with the strobe's falling edge moved 1 ns later, runs through, so the stop
-follows the step sequence and not a loop of the circuit. The string is now stretched twofold at
-2 um, which ran all 30 mismatch samples at each corner, and draws 0.25 uA.
+follows the step sequence and not a loop of the circuit. A string stretched twofold at 2 um ran all
+30 mismatch samples of the select bench at each corner. In the phase sweep it ran every case with
+the PEG higher (1.04 to 1.22 uA of idle load, 9.39 mV of least margin), but each of the 12 cases with
+the TEG higher ended its 24 ms without a strobe, so no decision was read. That is not yet analysed,
+and the divider was returned to its unstretched string.
