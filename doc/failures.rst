@@ -492,9 +492,10 @@ Crowbar current in the spent latches
 
 With the rectifier idle in the open interval, ``rect`` carries 1.31 and 1.45 uA at the typical
 corner in the phase sweep's cases with the PEG higher at 165 and 90 deg (eaa354b). Ammeters on each
-block's pin in copies of those two cases put 0.25 and 0.36 uA of it in the rectifier's spent latches. Each latch's set gate is a nor
-of plain minimum devices with the other PEG terminal on one input, and that terminal passes slowly
-through mid-rail twice a PEG cycle, so both halves of the gate conduct for milliseconds. A pull-up
+block's pin in copies of those two cases put 0.25 and 0.36 uA of it in the rectifier's spent
+latches. Each latch's set gate is a nor of plain minimum devices with the other PEG terminal on one
+input, and that terminal passes slowly through mid-rail twice a PEG cycle, so both halves of the
+gate conduct for milliseconds. A pull-up
 through a 5 nA copy of the rectifier's reference cut the latch currents to 0.007 uA, moved the clear
 to the terminal at 0.52 V and still set the latch 2 us after its diode's gate fell, and the
 rectifier bench met its rows with it. In the phase sweep, however, 7 of 26 cases stopped with
