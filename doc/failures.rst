@@ -543,3 +543,36 @@ at most 0.0005 points. At the fast corner the untrimmed midpoint moved from +0.1
 the trimmed one at 3.3 V from +0.189 to +0.062 %, because the cycle after the second closure is not
 yet steady there and weighs more in a shorter mean. That move is 30 % of a trim step, and it left the
 untrimmed figure 0.05 points from the next code, so the mean keeps three cycles.
+
+Crowbar current in the spent latches
+------------------------------------
+
+With the rectifier idle in the open interval, ``rect`` carries 1.31 and 1.45 uA at the typical
+corner in the phase sweep's cases with the PEG higher at 165 and 90 deg (eaa354b). Ammeters on each
+block's pin in copies of those two cases put 0.25 and 0.36 uA of it in the rectifier's spent
+latches. Each latch's set gate is a nor of plain minimum devices with the other PEG terminal on one
+input, and that terminal passes slowly through mid-rail twice a PEG cycle, so both halves of the
+gate conduct for milliseconds. A pull-up
+through a 5 nA copy of the rectifier's reference cut the latch currents to 0.007 uA, moved the clear
+to the terminal at 0.52 V and still set the latch 2 us after its diode's gate fell, and the
+rectifier bench met its rows with it. In the phase sweep, however, 7 of 26 cases stopped with
+"timestep too small" (cause unrecorded) exactly as the clearing terminal passed 0.519 V, where the
+latch's output crosses slowly on its 5 nA. The limited pull-up was taken out, and the crowbar
+current stays.
+
+PEG divider on rect
+-------------------
+
+The PEG's divider is the TEG's 5.8 MOhm string and draws 0.49 uA from ``rect`` between crests, the
+largest load there. Stretching its resistors to four times their length at the same 2 um width cut
+it to 0.12 uA, but the select bench then stopped with "timestep too small" at the fast corner in
+mismatch sample 19, at the strobe's falling edge (110.025 us, "trouble with node nbias"). A string
+1 um wide and twice as long had stopped sample 20 at the typical corner at the strobe's rising edge,
+and a string 0.5 um wide at its length stopped that sample in another case. In each stop the saved
+nodes show only the bench's strobe driver moving over the last accepted points. The same deck with
+the unstretched string, or with the strobe's falling edge moved 1 ns later, runs through, so the stop
+follows the step sequence and not a loop of the circuit. A string stretched twofold at 2 um ran all
+30 mismatch samples of the select bench at each corner. In the phase sweep it ran every case with
+the PEG higher (1.04 to 1.22 uA of idle load, 9.39 mV of least margin), but each of the 12 cases with
+the TEG higher ended its 24 ms without a strobe, so no decision was read. That is not yet analysed,
+and the divider was returned to its unstretched string.
