@@ -576,3 +576,83 @@ follows the step sequence and not a loop of the circuit. A string stretched twof
 the PEG higher (1.04 to 1.22 uA of idle load, 9.39 mV of least margin), but each of the 12 cases with
 the TEG higher ended its 24 ms without a strobe, so no decision was read. That is not yet analysed,
 and the divider was returned to its unstretched string.
+
+Select comparator feedback without gain
+---------------------------------------
+
+The first attempt at a regenerative select decision switched two of the second stage's five bias
+units from ``cmp``, so that ``o2`` saw 150 nA with ``cmp`` high and 250 nA with ``cmp`` low. With
+ideal sources at the inputs (typical corner), inputs 100 to 110 uV above zero, next to the
+preamplifier's own trip point, still left ``cmp`` 4.5 to 72 mV off ground with ``o2`` at 0.66 to 0.78 V.
+The switch in series with the bias units passes their full current whenever ``cmp`` is below about
+0.7 V, so the feedback has no gain while ``cmp`` is near ground, and ``o2`` found a stable level
+above the output gate's threshold. The next attempt was a D latch that follows ``o2`` until a delayed strobe and then closes a loop
+of two full inverters, which has gain at every level between the rails.
+
+Select latch edge and the solver
+--------------------------------
+
+With the D latch, 26 of the 90 mismatch samples of the ``select`` bench (7 at the typical corner, 19
+at the slow one, none at the fast one) stop with "timestep too small, trouble with node nbias". Most
+stop as ``late`` rises, about 10 us into the strobe, and six at the strobe's rising edge. In the
+stopped run of typical sample 9 the solver was taking its 0.2 us largest step up to the edge, with
+``laten`` at 0.78 V and ``late`` just leaving ground, and no node of the comparator was moving fast.
+Each of these changes ran that sample through and left other samples stopping: 2 fF on every
+internal node of the latch and the ramp, an ideal 0.9 pF or a cap_cmim in place of the ramp's MOS
+capacitor, an ideal 50 nA in place of the ramp's bias unit, and a slower ``late`` inverter with 10 fF
+on ``late`` and ``laten``. The same stop appears in a deck of the bias cell and the comparator
+alone with ideal sources at the inputs (slow corner, +0.2 mV), where ideal 1 pF capacitors in
+place of the bias cell's two cap_cmim remove it, but over the stopped mismatch samples they left
+stops in 15 of 19 slow samples. With those ideal capacitors, typical sample 19 ran through and
+decided wrongly with the PEG 12.5 mV higher: ``o2`` stood at 1.2 V, and ``q`` fell from 1.2 V to
+ground as the latch closed, within one step of about 0.2 us.
+
+The node that ngspice names does not locate the stall. With the bias cell's instance moved to the
+end of the deck, the stalled case of slow sample 3 ran through, and with the TEG and the PEG driven
+through 1 ohm instead of their 20 kohm and 0.2 uF, 16 of the 26 stalled samples still stopped. The
+stalls follow the latch's edges, not a loop in the bias. The comparator without the latch
+stopped in 1 of the 26 samples (at the strobe's edge), and so did the ramp and the ``late`` inverters
+with no latch behind them. The latch alone, driven from ideal sources with 50 ns edges, stopped in 4.
+
+Each of these was run on the 26 stalled samples with the bench's own decks and the cell replaced,
+and none was kept:
+
+- Pass gates opened by a second, later pair of enables, so that the feedback closes first: 14 stops.
+- Feedback enabled from the ramp and from ``laten``, with no fast ``late`` inverter: 11 stops, at the
+  latch's edge and at the strobe's. With 100 fF on ``laten`` as well, 3 stops, all at the strobe's edge.
+- The same with a slow strobe inverter (1 um devices and 100 fF on ``stroben``), over 40 of the 93
+  runs: one stop, in the equal-input case 2 us into the strobe. The feedback NMOS on the ramp
+  conducted below threshold while the pass gate was still on, so ``o2`` regenerated through it.
+- The original latch with slow ``late`` and ``laten`` (100 fF each) and the slow strobe, in a sign-off
+  run ended once 42 of its 93 runs had started: 4 stops, three as ``late`` rose and one at the
+  strobe's end. In the one looked at (typical sample 7), the feedback enable was pulling down a node
+  left between two open devices.
+
+The last form of the latch had no node between two open devices. Its feedback inverter is never switched off, and
+a transmission gate, opposite the pass gate, joins it to ``q``. The strobe inverter and the ``late``
+inverter use 1 um devices, and ``stroben``, ``laten`` and ``late`` each carry 100 fF of MIM
+capacitor, so that the block's edges span several time steps. Two steps on the way still stalled:
+
+- Without more, in a sign-off run ended once 32 of its 93 runs had started, typical sample 4 stopped
+  1.3 us into the strobe. There ``o2`` first rises while the preamplifier's first stage leaves its
+  reset level and then falls through the latch's threshold, and the solver crossed that fall in
+  steps of about 70 ns.
+- With 100 fF on ``q`` as well, the whole sign-off run (commit 7601b42) stopped in 9 of the 90
+  samples, none at the typical corner, 7 at the slow one and 2 at the fast one, and six of them at
+  that same fall of ``o2``. One slow sample failed at a case's operating point instead.
+
+Its four inverter devices were then made 1 um long, which slows ``qb`` and ``fb`` as ``o2``
+crosses the threshold, and ``q`` has its wire load only. The stalled cases of the run with 100 fF on
+``q`` all ran through with that change, and so did both TEG-higher cases of every slow sample (60
+runs of the bench's own decks). The sign-off run on db4b5ac (``signoff sim`` of ``select`` at the three
+corners with 30 samples each) ran 89 of the 90 samples to their end. Fast sample 1 still stops in
+the equal-input case 3.6 us into the strobe, before the latch closes, and slow sample 4 decided wrongly with the PEG 100 mV higher, after its operating point left the
+divider's tap 47 mV away from where the source puts it.
+
+The loop behind the stalls was not found. What the runs show is that they follow edges that the
+solver crosses in a few steps, on nodes of a few femtofarads behind gain, and that spreading those
+edges removed them in the runs listed.
+
+The latch was not taken into the design, because without it the bench's 90 mismatch samples all run
+and decide right (CI on e4a8036), and with it ``source_select_mismatch`` would lose one sample and
+fail in another. The decision stage stays the strobed two-stage comparator.
