@@ -254,15 +254,22 @@ list with its figure.
    * - 4
      - ``make peg_phase`` decides in 18 of 24 cases, and the worst margin is 4.82 mV against 5.6 mV.
      - high
-     - Open.
+     - Every case starts at the PEG's crest, where the operating point holds, and reset is held until
+       the case's phase. Once the rectifier has conducted in the first interval, the sequencer holds
+       count 61 until the end of the next conduction phase, for at most 63 cycles. All 26 cases
+       (24 phases and 127 and 172 deg) decide right with at least 8.79 mV of margin
+       (``make peg_phase JOBS=3`` on 5b78437). ``rect``'s idle load stays at 1.46 uA against 1 uA,
+       after three recorded attempts, and is open.
      - ``make peg_phase`` and the rows ``peg_phase``, ``peg_phase_margin`` and
-       ``peg_phase_rect_idle_load``
+       ``peg_phase_rect_idle_load``, which CI takes over the whole sweep
    * - 5
      - The select comparator's decision stage is not regenerative, and below about 0.25 mV of input
        ``cmp`` rests between levels.
      - medium
-     - Open.
-     - ``select``
+     - Open. A D latch after the preamplifier held ``cmp`` at a rail for equal inputs, but stopped or
+       decided wrongly in 2 of the 90 mismatch samples after the recorded changes, where the
+       comparator without it decides all 90, so it was not taken.
+     - ``select`` with its 90 mismatch samples
    * - 6
      - At the middle trim code the midpoint reads 1.7 to 2.0 % low at the corners and down to 3.7 %
        under mismatch, and the trim search picks codes 9 to 13.
@@ -282,10 +289,15 @@ list with its figure.
        the rectifier's turn-off on a reverse drop; ``tools/crossings.py`` compares figures with the
        locked limits.
      - medium
-     - The datasheet gives the turn-off at a forward drop of about 0.7 mV. ``make crossings`` runs
-       ``signoff run`` on the crossings configuration, and its page gives the sign-off's verdicts. The
-       rest is open.
-     - ``system_alone``, ``select`` with its mismatch samples, ``make crossings``
+     - ``system``, ``system_alone``, ``startup`` and the model's window run use a relative tolerance
+       of 1e-4, and the rows ``latch_flips_uncaused`` and ``latch_flips_uncaused_alone`` hold the
+       uncaused flips at 0 at every corner. The trim runs stay at 1e-3, for their CPU, and are open.
+       The latch-edge count has a known-answer test in ``tests/``. The select bench runs all 90
+       mismatch samples to their end (CI on e4a8036). The datasheet gives the turn-off at a forward
+       drop of about 0.7 mV. ``make crossings`` runs ``signoff run`` on the crossings
+       configuration, and its page gives the sign-off's verdicts.
+     - ``system`` and ``system_alone`` at every corner, ``tests/test_latch_edges.py``, ``select``
+       with its mismatch samples, ``make crossings``
    * - 9
      - With the PEG chosen, the power switch's first closure after the open interval pulls ``rect``
        from 2.95 to 1.39 V in 140 us while a diode's spent clamp holds it off, and the terminal sits
