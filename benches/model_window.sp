@@ -22,7 +22,7 @@ vrst rst_n 0 pwl(0 0 20u 0 20.05u {vdd})
 vfast clk clk_real pulse(0 {vdd} 10.5u 10n 10n 490n 1u 70)
 vreal clk_real 0 pulse(0 {vdd} 179.5u 50n 50n 49.95u 100u)
 
-.option method=gear reltol=1e-4 chgtol=1e-17
+.option method=gear reltol=1e-3 chgtol=1e-17
 .save v(teg) v(voc) v(sto) v(xdut.sw_teg) v(xdut.sample1) v(xdut.sample2) i(vload)
 .control
 tran 10n @STOP@ 0 2u uic

@@ -890,9 +890,9 @@ the run that gave them, and the test command prints that list.
      - 1.463 uA against 1 uA at the worst phase of ``make peg_phase JOBS=3`` on commit 5b78437,
        where every one of the 26 cases decides correctly with at least 8.79 mV of margin.
    * - whole-circuit tolerance
-     - the trim runs still run at a relative tolerance of 1e-3 and count no latch edges. Every
-       other whole-circuit bench runs at 1e-4, and a row holds the uncaused latch flips of
-       ``system`` and ``system_alone`` at 0.
+     - the trim runs and the model's window run still run at a relative tolerance of 1e-3 and
+       count no latch edges. ``system``, ``system_alone`` and ``startup`` run at 1e-4, and a row
+       holds the uncaused latch flips of ``system`` and ``system_alone`` at 0.
    * - select comparator
      - a strobed two-stage comparator rather than a regenerative latch. An input under about 0.25 mV
        can leave ``cmp`` between levels.

@@ -289,9 +289,10 @@ list with its figure.
        the rectifier's turn-off on a reverse drop; ``tools/crossings.py`` compares figures with the
        locked limits.
      - medium
-     - ``system``, ``system_alone``, ``startup`` and the model's window run use a relative tolerance
-       of 1e-4, and the rows ``latch_flips_uncaused`` and ``latch_flips_uncaused_alone`` hold the
-       uncaused flips at 0 at every corner. The trim runs stay at 1e-3, for their CPU, and are open.
+     - ``system``, ``system_alone`` and ``startup`` use a relative tolerance of 1e-4, and the rows
+       ``latch_flips_uncaused`` and ``latch_flips_uncaused_alone`` hold the uncaused flips at 0 at
+       every corner. The trim runs (for their CPU) and the model's window run (which stopped at its
+       first step at 1e-4 at the slow corner) stay at 1e-3, and are open.
        The latch-edge count has a known-answer test in ``tests/``. The select bench runs all 90
        mismatch samples to their end (CI on e4a8036). The datasheet gives the turn-off at a forward
        drop of about 0.7 mV. ``make crossings`` runs ``signoff run`` on the crossings

@@ -505,12 +505,15 @@ Uncaused latch flips at 1e-3
 With chgtol at 1e-17 C, ``system_alone`` at a relative tolerance of 1e-3 still gave 5 enable latch
 edges with no set or reset edge in the 5 us before (make midpoint_sweep on 3e17bad, typical corner,
 store at 1.1 V, VOC 2.4 V) and 3 with VOC at 2.7 V, each after rejected steps. ``system`` at 1e-4 gave
-none at any corner. ``system_alone``, ``startup`` and the model's window run now run at 1e-4, and the
+none at any corner. ``system_alone`` and ``startup`` now run at 1e-4, and the
 rows ``latch_flips_uncaused`` and ``latch_flips_uncaused_alone`` hold the count at 0 in ``system``
 and ``system_alone``. The tracking window moved to 7.0 to 9.0 ms, after the third closure at every
 corner that was run (6.74 ms at the typical corner and 6.86 ms at the slow one), so the two benches
 end at 9.1 ms. ``system_alone`` at the typical corner then took 412 s on a loaded machine against
-302 s at 1e-3 over 10 ms in CI on e4a8036 (signoff sim on a copy of dd08d13). The trim runs are still at 1e-3.
+302 s at 1e-3 over 10 ms in CI on e4a8036 (signoff sim on a copy of dd08d13). The trim runs are still at 1e-3. The model's window run was moved to 1e-4 too, and in CI on
+10a6062 it stopped at the slow corner at its first step from ``uic`` (1e-10 s, "trouble with node
+xdut.xanalog.nbias"), while the typical corner had run; it was returned to 1e-3, and the stop is
+not yet analysed.
 
 Trim load run from an operating point
 -------------------------------------
