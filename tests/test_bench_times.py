@@ -10,11 +10,11 @@ import bench_times
 
 
 class RunTimes(unittest.TestCase):
-    def make_run(self, root, name, start, end):
+    def make_run(self, root, name, start, end, log_name="run.log"):
         folder = Path(root) / name
         folder.mkdir(parents=True)
-        command = folder / "run.log.cmd"
-        log = folder / "run.log"
+        command = folder / (log_name + ".cmd")
+        log = folder / log_name
         command.write_text("cd . && ngspice -b run.sp\n")
         log.write_text("done\n")
         os.utime(command, (start, start))
@@ -26,6 +26,14 @@ class RunTimes(unittest.TestCase):
             self.make_run(root, "spec/bias/tt", 1000.0, 1030.0)
             times = dict(bench_times.run_times(root))
         self.assertAlmostEqual(times["spec/system/tt"], 600.0, places=3)
+        self.assertAlmostEqual(times["spec/bias/tt"], 30.0, places=3)
+
+    def test_command_bench_is_timed(self):
+        with tempfile.TemporaryDirectory() as root:
+            self.make_run(root, "spec/trim/tt", 1000.0, 1300.0, "command.log")
+            self.make_run(root, "spec/bias/tt", 1000.0, 1030.0)
+            times = dict(bench_times.run_times(root))
+        self.assertAlmostEqual(times["spec/trim/tt"], 300.0, places=3)
         self.assertAlmostEqual(times["spec/bias/tt"], 30.0, places=3)
 
     def test_log_without_command_is_left_out(self):

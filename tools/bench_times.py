@@ -6,8 +6,9 @@ from pathlib import Path
 def run_times(root):
     """Wall time of every simulation under a sign-off folder, from its command file to its log."""
     times = []
-    for log in sorted(Path(root).glob("**/run.log")):
-        command = log.with_name("run.log.cmd")
+    # a deck bench logs to run.log, a command bench to command.log
+    for log in sorted([*Path(root).glob("**/run.log"), *Path(root).glob("**/command.log")]):
+        command = log.with_name(log.name + ".cmd")
         if not command.exists():
             continue
         seconds = log.stat().st_mtime - command.stat().st_mtime
