@@ -278,7 +278,7 @@ nothing.
      - 99.82 %
      - 99.89 %
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``teg_window_power_stretch``
      - the same, stretch
      - >= 97 %
@@ -286,7 +286,7 @@ nothing.
      - 99.82 %
      - 99.89 %
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``source_choice``
      - higher source connected, PEG at 2.6 V
      - 1
@@ -294,15 +294,15 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``teg_alone_window_power``
      - TEG window power, PEG absent
      - >= 95 %
      - 99.85 %
      - 99.82 %
-     - 99.88 %
+     - 99.89 %
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``teg_alone_source_choice``
      - TEG connected, PEG absent
      - 1
@@ -310,23 +310,23 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``latch_flips_uncaused``
      - enable latch edges with no set or reset edge, PEG at 2.6 V
      - <= 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - core extracted
-     - not yet run
+     - CI 21a4bf7
    * - ``latch_flips_uncaused_alone``
      - the same, PEG absent
      - <= 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - core extracted
-     - not yet run
+     - CI 21a4bf7
    * - ``teg_period_power``
      - TEG power over whole sample periods, of VOC^2/4R
      - >= 92 %
@@ -334,7 +334,7 @@ nothing.
      - 97.5 %
      - 97.55 %
      - model
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``model_agreement``
      - model window power against the transistors'
      - <= 3 %
@@ -342,15 +342,15 @@ nothing.
      - 0.0535 %
      - 0.0189 %
      - model
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``control_power``
      - control power from the store while tracking
      - < 6 uW
-     - 1.035 uW
+     - 1.033 uW
      -
      -
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``peg_harvest``
      - PEG harvest while tracked, of C VOC^2 f
      - >= 85 %
@@ -358,7 +358,7 @@ nothing.
      -
      -
      - core extracted
-     - CI e4a8036, no figure
+     - CI 21a4bf7, no figure
    * - ``peg_harvest_every_corner``
      - the same at every corner
      - >= 85 %
@@ -366,7 +366,7 @@ nothing.
      -
      -
      - core extracted
-     - CI e4a8036, no figure
+     - CI 21a4bf7, no figure
    * - ``peg_source_choice``
      - PEG connected and TEG never, PEG higher
      - 1
@@ -374,7 +374,7 @@ nothing.
      -
      -
      - core extracted
-     - CI e4a8036, no figure
+     - CI 21a4bf7, no figure
    * - ``peg_source_choice_second_period``
      - PEG still connected and TEG never after the second decision
      - 1
@@ -382,7 +382,7 @@ nothing.
      -
      -
      - core extracted
-     - CI e4a8036, no figure
+     - CI 21a4bf7, no figure
    * - ``peg_turn_ons``
      - diode turn-ons in any half-cycle, PEG tracked
      - <= 1
@@ -390,7 +390,7 @@ nothing.
      -
      -
      - core extracted
-     - CI e4a8036, no figure
+     - CI 21a4bf7, no figure
    * - ``peg_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle, PEG tracked
      - >= 1
@@ -398,7 +398,7 @@ nothing.
      -
      -
      - core extracted
-     - CI e4a8036, no figure
+     - CI 21a4bf7, no figure
    * - ``peg_phase``
      - first decision correct at the phase of least margin
      - 100 %
@@ -406,23 +406,23 @@ nothing.
      -
      -
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``peg_phase_margin``
      - select margin at that decision
      - >= 5.6 mV
-     - 4.96 mV
+     - 8.79 mV
      -
      -
      - core extracted
-     - CI e4a8036, not met
+     - CI 21a4bf7
    * - ``peg_phase_rect_idle_load``
      - load on ``rect`` while the rectifier idles in the interval
      - <= 1 uA
-     - 1.396 uA
+     - 1.463 uA
      -
      -
      - core extracted
-     - CI e4a8036, not met
+     - CI 21a4bf7, not met
    * - ``rectifier_efficiency``
      - rectifier into 1.5 V over four cycles, of C VOC^2 f
      - >= 85 %
@@ -430,7 +430,7 @@ nothing.
      - 99.86 %
      - 99.77 %
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rectifier_start``
      - ``rect`` after ten cycles from empty, of VOC
      - >= 90 %
@@ -438,7 +438,7 @@ nothing.
      - 99.18 %
      - 97.37 %
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rectifier_turn_ons``
      - diode turn-ons in any half-cycle into 1.5 V
      - <= 1
@@ -446,7 +446,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rectifier_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle into 1.5 V
      - >= 1
@@ -454,7 +454,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rectifier_turn_ons_mismatch``
      - diode turn-ons in any half-cycle, 10 mismatch samples
      - <= 1
@@ -462,7 +462,7 @@ nothing.
      -
      -
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rectifier_turn_ons_missed_mismatch``
      - diode turn-ons in the emptiest half-cycle, 10 mismatch samples
      - >= 1
@@ -470,7 +470,7 @@ nothing.
      -
      -
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rect_start_turn_ons``
      - diode turn-ons in any of the last three half-cycles from empty
      - <= 1
@@ -478,7 +478,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rect_start_turn_ons_missed``
      - diode turn-ons in the emptiest of those half-cycles
      - >= 1
@@ -486,7 +486,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rectifier_forward_off``
      - terminal above ``rect`` with its gate off, into 1.5 V and with ``rect`` pulled down at 30 V/ms
      - <= 0.2 V
@@ -494,7 +494,7 @@ nothing.
      - 0.09752 V
      - 0.1056 V
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rect_start_forward_off``
      - terminal above ``rect`` with its gate off, start from empty after 5 ms
      - <= 0.2 V
@@ -502,7 +502,7 @@ nothing.
      - 0.03603 V
      - 0.06218 V
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``peg_forward_off``
      - largest forward voltage of a PEG terminal above ``rect`` with its gate off, whole circuit
      - <= 0.2 V
@@ -510,7 +510,7 @@ nothing.
      -
      -
      - core extracted
-     - CI e4a8036, no figure
+     - CI 21a4bf7, no figure
    * - ``source_select``
      - selection correct, sources 100 mV apart
      - 100 %
@@ -518,7 +518,7 @@ nothing.
      - 100 %
      - 100 %
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``source_select_mismatch``
      - the same, 30 mismatch samples at each corner
      - 100 %
@@ -526,7 +526,7 @@ nothing.
      - 100 %
      - 100 %
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``hold_droop``
      - hold droop over 204.8 ms
      - < 1 %
@@ -534,7 +534,7 @@ nothing.
      -
      - 0.01194 %
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``hold_droop_stretch``
      - the same, stretch
      - < 0.5 %
@@ -542,7 +542,7 @@ nothing.
      -
      - 0.01194 %
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``trimmed_midpoint``
      - trimmed midpoint error, 3.0 and 3.3 V
      - <= 3 %
@@ -550,23 +550,23 @@ nothing.
      - 1.039 %
      - 0.2878 %
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``trimmed_midpoint_mismatch``
      - the same, 10 mismatch samples
      - <= 3 %
-     - 0.7858 %
+     - 0.786 %
      -
      -
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``untrimmed_midpoint``
      - midpoint error at trim code 8, reported (stretch)
      - <= 3 %
      - 0.2025 %
-     - 0.0879 %
-     - 0.1085 %
+     - 0.0881 %
+     - 0.1155 %
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``trim_headroom``
      - trim steps left at either end of the 4-bit range after the search, 10 mismatch samples
      - >= 2
@@ -574,7 +574,7 @@ nothing.
      -
      -
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``startup``
      - first closure after reset, TEG 2.4 V, store 1.1 V
      - <= 8 ms
@@ -582,7 +582,7 @@ nothing.
      - 6.35 ms
      -
      - core extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``enable_delay``
      - enable comparator delay, 10 mV overdrive
      - <= 1.5 us
@@ -590,7 +590,7 @@ nothing.
      - 0.4376 us
      - 0.5557 us
      - extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``enable_delay_typical``
      - the same at the typical corner
      - <= 1 us
@@ -598,7 +598,7 @@ nothing.
      -
      -
      - extracted
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``buffer_stability``
      - threshold buffer phase margin
      - >= 60 deg
@@ -606,7 +606,7 @@ nothing.
      - 83.19 deg
      - 72.05 deg
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``buffer_settling``
      - threshold buffer settling to 1 % after a 10 mV step
      - <= 20 us
@@ -614,7 +614,7 @@ nothing.
      - 6.705 us
      - 7.258 us
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rail_tracking``
      - ``vhigh`` against the lowest tracked TEG voltage
      - >= -10 mV
@@ -622,7 +622,7 @@ nothing.
      - -0.603 mV
      - -0.978 mV
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``rail_loop_overshoot``
      - rail selector rebound after a 1 uA load step
      - <= 25 %
@@ -630,7 +630,7 @@ nothing.
      - 0 %
      - 0 %
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``bias_startup``
      - bias settling after the store ramp
      - <= 500 us
@@ -638,7 +638,7 @@ nothing.
      - 97.19 us
      - 73.1 us
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``parked_closures``
      - TEG switch closures, TEG 2.4 V parked on a 1.3 V store
      - <= 10 /ms
@@ -646,7 +646,7 @@ nothing.
      - 0 per ms
      - 0 per ms
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``parked_drop``
      - largest drop across the parked TEG switch, 2.4 V TEG on a 1.3 V store
      - <= 30 mV
@@ -654,7 +654,7 @@ nothing.
      - 13.68 mV
      - 11.05 mV
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``switch_ramp_closures``
      - closures of each switch over one slow crossing of the store
      - 1
@@ -662,7 +662,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``switch_hysteresis``
      - closing less opening threshold of each switch
      - >= 20 mV
@@ -670,7 +670,7 @@ nothing.
      - 41.37 mV
      - 49.42 mV
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``switch_hysteresis_mismatch``
      - the same, 10 mismatch samples
      - >= 20 mV
@@ -678,7 +678,7 @@ nothing.
      -
      -
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``switch_off_threshold``
      - forward drop at which each closed switch opens
      - -10 to 5 mV
@@ -686,7 +686,7 @@ nothing.
      - -1.72 to -1.489 mV
      - -1.853 to -1.525 mV
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``switch_off_threshold_mismatch``
      - the same, 10 mismatch samples
      - -10 to 5 mV
@@ -694,7 +694,7 @@ nothing.
      -
      -
      - schematic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``logic_bench``
      - sequencer self-checking bench, failed checks
      - 0
@@ -702,7 +702,7 @@ nothing.
      -
      -
      - logic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``logic_reset``
      - sequencer outputs unknown after reset, Icarus
      - 0
@@ -710,7 +710,7 @@ nothing.
      -
      -
      - logic
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``flow_violations``
      - routing and DRC violations of the OpenROAD flow
      - 0
@@ -718,23 +718,23 @@ nothing.
      -
      -
      - flow
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``flow_slack_slow``
      - worst slack at the slow Liberty corner, 5 % derate
      - >= 0 ns
-     - 0.2946 ns
+     - 0.2962 ns
      -
      -
      - flow
-     - CI e4a8036
+     - CI 21a4bf7
    * - ``flow_slack_fast``
      - worst slack at the fast Liberty corner, 5 % derate
      - >= 0 ns
-     - 0.1246 ns
+     - 0.1251 ns
      -
      -
      - flow
-     - CI e4a8036
+     - CI 21a4bf7
 
 The window power is taken from the current in the TEG's 20 kOhm, as v (VOC - v) / R over a 2 ms
 window, because the TEG's own 47 nF would otherwise enter the figure. The trimmed midpoint is the

@@ -281,8 +281,11 @@ list with its figure.
      - CI takes 47 minutes, 76 % of it in whole-circuit runs at three corners, and the longest runs
        start late.
      - high
-     - Open.
-     - CI's log of each run's wall time
+     - Open. The tracking window moved to 7.0 to 9.0 ms, the trim bench runs a repeated deck once,
+       the project's longest benches start first among its rows, and the configurations run side by
+       side. With the whole phase sweep and the finer whole-circuit tolerance added, CI on 21a4bf7
+       took 40 minutes 35 s and 298 CPU-minutes, which no order fits into 30 minutes on 8 cores.
+     - the README's bench budget, from CI's log of each run's wall time
    * - 8
      - ``system_alone`` runs at a relative tolerance of 1e-3, where the enable latch has flipped with
        no input; the select bench's fast sample 30 stops inside the PEG divider; the datasheet gave

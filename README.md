@@ -39,7 +39,7 @@ through d_cosim and Icarus Verilog. The datasheet is `doc/datasheet.rst`, the de
 ## Results
 
 All figures come from one `signoff run signoff/gabtep.toml` of 2026-12-24, made by `.ci/run` on a
-clean clone of commit e4a8036 with an empty HOME (run "CI e4a8036"). The sample-and-hold and the
+clean clone of commit 21a4bf7 with an empty HOME (run "CI 21a4bf7"). The sample-and-hold and the
 enable comparators are simulated from their layouts' capacitance extraction ("core extracted"), and
 every other block is schematic with estimated wire loads. Each whole-circuit figure is a run from
 reset with the sequencer in Icarus through d_cosim. Model figures come from the tracker model with
@@ -51,14 +51,15 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 | TEG power over whole sample periods | >= 92 % | 97.52 % | 97.50 % | 97.55 % | model |
 | model against the transistors' window power | <= 3 % | 0.033 % | 0.054 % | 0.019 % | model |
 | source choice, PEG at 2.6 V | 1 | 1 | 1 | 1 | core extracted |
-| control power from the store | < 6 uW | 1.04 uW | | | core extracted |
-| TEG window power, PEG absent | >= 95 % | 99.85 % | 99.82 % | 99.88 % | core extracted |
+| control power from the store | < 6 uW | 1.03 uW | | | core extracted |
+| TEG window power, PEG absent | >= 95 % | 99.85 % | 99.82 % | 99.89 % | core extracted |
+| enable latch flips with no cause, with and without the PEG | 0 | 0 | 0 | 0 | core extracted |
 | PEG harvest over four cycles, of C VOC^2 f | >= 85 % | stopped at 40.644 ms | | | core extracted |
-| PEG harvest over one cycle, of C VOC^2 f | >= 85 % | 97.99 % | 96.75 % | stopped at 18.461 ms | core extracted |
-| PEG terminal above `rect` with its gate off | <= 0.2 V | 0.095 V | 0.092 V | stopped at 18.461 ms | core extracted |
-| PEG phase, first decision at the worst phase | 100 % | 100 % | | | core extracted |
-| PEG phase, select margin at the worst phase | >= 5.6 mV | 4.96 mV, not met | | | core extracted |
-| PEG phase, rect load while the rectifier idles | <= 1 uA | 1.40 uA, not met | | | core extracted |
+| PEG harvest over one cycle, of C VOC^2 f | >= 85 % | 97.99 % | 97.09 % | stopped at 18.461 ms | core extracted |
+| PEG terminal above `rect` with its gate off | <= 0.2 V | 0.095 V | 0.091 V | stopped at 18.461 ms | core extracted |
+| PEG phase, right first decisions over 26 phases | 100 % | 100 % | | | core extracted |
+| PEG phase, select margin at the worst phase | >= 5.6 mV | 8.79 mV | | | core extracted |
+| PEG phase, rect load while the rectifier idles | <= 1 uA | 1.46 uA, not met | | | core extracted |
 | rectifier into 1.5 V, of C VOC^2 f | >= 85 % | 99.81 % | 99.86 % | 99.77 % | schematic |
 | rectified node after ten cycles, of VOC | >= 90 % | 98.59 % | 99.18 % | 97.37 % | schematic |
 | rectifier terminal above `rect` with its gate off | <= 0.2 V | 0.094 V | 0.098 V | 0.106 V | schematic |
@@ -73,7 +74,7 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 | trim steps left at either end, 10 mismatch samples | >= 2 | 2 | | | core extracted |
 | first closure after reset, TEG 2.4 V | <= 8 ms | | 6.35 ms | | core extracted |
 | TEG switch closures per ms, parked on a 1.3 V store | <= 10 | 0 | 0 | 0 | schematic |
-| power switch hysteresis | >= 20 mV | 45.7 mV | 41.4 mV | 49.4 mV | schematic |
+| power switch hysteresis | >= 20 mV | 46.0 mV | 41.6 mV | 49.8 mV | schematic |
 | largest drop across the parked TEG switch | <= 30 mV | 12.1 mV | 13.7 mV | 11.0 mV | schematic |
 | threshold buffer phase margin | >= 60 deg | 79.82 deg | 83.19 deg | 72.05 deg | schematic |
 | rail selector rebound after a load step | <= 25 % | 0 % | 0 % | 0 % | schematic |
@@ -81,18 +82,20 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 | sequencer bench failures | 0 | 0 | | | RTL |
 | unknown outputs after reset | 0 | 0 | | | RTL |
 | routed sequencer, violations | 0 | 0 | | | flow |
-| routed sequencer, worst slack with 5 % derate | >= 0 ns | | 0.295 ns | 0.125 ns | flow |
+| routed sequencer, worst slack with 5 % derate | >= 0 ns | | 0.296 ns | 0.125 ns | flow |
 
 Mismatch figures give the worst sample; the rectifier's turn-on rows also held over 10 mismatch
 samples. The four-cycle PEG run stopped with "timestep too small" at a diode's regenerative turn-on,
 so the locked row `peg_harvest` has no figure from this run (96.59 % on commit d23732e, before the
 rectifier was repaired), and the one-cycle PEG run stopped at the fast corner at the lower enable
-comparator's trip; the PEG phase margin and idle load miss their limits. The planted faults were
+comparator's trip. The PEG phase sweep decides all 26 cases right, but its idle load on `rect`
+misses its limit. The one-cycle figures at tt and slow are from the run's logs, because a row with
+a stopped corner records no value. The planted faults were
 caught, four in the front end's sign-off: the crossed select inputs (`source_select`), the crossed
 mux taps (the model row `teg_period_power`), the power switch's lost hysteresis
 (`switch_off_threshold`) and the sequencer's peak wait one cycle long (`logic_bench`); and one in
-the sample-and-hold's own sign-off, an open C2 unit in its layout (LVS). The test command took 36
-minutes (218 CPU-minutes) on 8 cores, over the 30 minutes aimed at. Rows that are not met, and parts
+the sample-and-hold's own sign-off, an open C2 unit in its layout (LVS). The test command took 41
+minutes (298 CPU-minutes) on 8 cores, over the 30 minutes aimed at. Rows that are not met, and parts
 not yet built, are listed in `signoff/pending`, which the test command prints.
 
 ## Tools
@@ -117,31 +120,42 @@ side by side, with each log printed once its run is over):
 
 `make system CORNER=slow` runs the same bench at another locked corner.
 
-The test command is budgeted at 30 minutes on 8 cores. Every simulation runs on one thread, and
-`signoff run` starts them in the order of the rows that read them, so the locked rows' benches
-start first. The table gives each bench's CPU time in the clean-clone run of commit e4a8036, as
-printed by `tools/bench_times.py` at the end of the test command (218 CPU-minutes and 36 minutes
-of wall time in all, so the budget is not yet kept).
+The test command is budgeted at 30 minutes on 8 cores, and does not yet keep it. Every simulation
+runs on one thread, except that the phase sweep runs eight cases at a time inside its one command.
+`signoff run` starts runs in the order of the rows that read them, so the locked rows' benches start
+first, and the project's rows start the phase sweep and the PEG tracking runs before its shorter
+benches. The three configurations run side by side. In the clean-clone run of commit 21a4bf7 the
+test command took 40 minutes 35 s of wall time and 298 CPU-minutes (`time` of the whole command),
+and the front end's spec check took 2213 s. The table gives the wall time of each bench's runs in
+that run, from each run's command file to its log (`tools/bench_times.py`, applied to the run's
+folder after it ended, so that the command benches are included). While the phase sweep ran, the
+machine carried up to 15 simulations at once, so the whole-circuit runs of that time (peg_track,
+system_alone, startup) read up to twice their CPU time.
 
-| bench | runs | CPU s | longest run s |
+| bench | runs | wall s of its runs | longest run s |
 |---|---|---|---|
-| trim | 13 | 3843 | 318 |
-| system | 3 | 1694 | 571 |
-| peg_track | 3 | 1301 | 509 |
-| select | 93 | 1236 | 17 |
-| system_alone | 3 | 909 | 307 |
-| rectifier | 13 | 779 | 66 |
-| peg_system | 1 | 745 (stops at 40.6 of 62.5 ms) | 745 |
-| rect_start | 3 | 645 | 228 |
-| model | 3 | 590 | 204 |
-| startup | 1 | 236 | 236 |
-| peg_phase | 1 | 148 (two cases) | 148 |
-| hold | 1 | 105 | 105 |
-| switch_levels | 13 | 95 | 9 |
-| parked | 3 | 79 | 31 |
-| flow | 1 | 67 (two cores) | 67 |
-| the rest (rail, rail_loop, comparator, buffer, bias, logic) | 16 | 71 | 12 |
-| planted faults | 4 | 335 | 196 |
+| trim | 13 | 3876 | 403 |
+| peg_track | 3 | 2920 | 1077 |
+| system_alone | 3 | 2584 | 935 |
+| system | 3 | 1479 | 501 |
+| select | 93 | 1264 | 17 |
+| rectifier | 13 | 1060 | 152 |
+| peg_phase | 1 (26 cases, eight at a time) | 942 | 942 |
+| peg_system | 1 (stops at 40.6 of 62.5 ms) | 818 | 818 |
+| startup | 1 | 748 | 748 |
+| model | 3 | 705 | 242 |
+| rect_start | 3 | 656 | 235 |
+| hold | 1 | 117 | 117 |
+| switch_levels | 13 | 90 | 8 |
+| flow | 1 (two cores) | 71 | 71 |
+| parked | 3 | 68 | 27 |
+| the rest (rail, rail_loop, comparator, buffer, bias, logic) | 16 | 74 | 13 |
+| planted faults | 4 | 386 | 219 |
+
+298 CPU-minutes need 37 minutes on 8 cores however the runs are ordered, so the budget needs
+cheaper runs, not a better order. The phase sweep (48 to 50 CPU-minutes when run on its own) and the whole-circuit
+tolerance of 1e-4 in `system_alone` and `startup` are what this run added over the run of e4a8036
+(218 CPU-minutes).
 
 A whole-circuit run costs about 7 ms of CPU per accepted time point, whatever its phase. In one
 tracked TEG cycle of 136 us, 2398 points were taken, 869 of them within 100 ns of the switch's
