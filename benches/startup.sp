@@ -1,44 +1,80 @@
-start-up from reset, TEG 2.4 V alone, store at the corner's low supply
+start-up from reset, TEG 2.4 V, store at the corner's low supply
+.param peg_voc=0 phase=0
 .include cells/gabtep.spice
 .include benches/generators.spice
 xdut teg pega pegb rect sto vddpin 0 clk rst_n 0 0 0 vddpin
 + gabtep
 
-* TEG alone, the PEG terminals idle
+* TEG, and the PEG idle unless peg_voc is set
 xteg teg teg_source voc=2.4
-xpeg pega pegb peg_source voc=0
+xpeg pega pegb peg_source voc={peg_voc} phase={phase}
 crect rect 0 0.2u
 xstore sto vddpin store_supply
-* stated start, TEG connected at reset
+* stated start, TEG connected at reset, rect empty
 .ic v(teg)=0 v(xstore.charge)={vdd} v(sto)={vdd} v(rect)=0
 
 * clock and reset
 vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
 vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 
-.option method=gear reltol=1e-4 chgtol=1e-17
-.save v(teg) v(sto) v(xdut.sw_teg) v(xdut.sample2) v(xdut.sel)
-.save v(xdut.xanalog.vhigh) v(xdut.xanalog.xswteg.gate)
-.control
-tran 10n 9m 0 1u uic
-meas tran first_closure when v(xdut.sw_teg)=0.55 rise=1
-let switch_start_ms = (first_closure - 100u)*1e3
-meas tran teg_at_sample find v(teg) at=6.4m
+* carry the case into the control block
+vorder order 0 {peg_voc - 2.4}
 
-* TEG switch closures over the last 2 ms, and those that the tracking loop commanded
+.option method=gear reltol=1e-4 chgtol=1e-17
+.save v(teg) v(sto) v(order) v(xdut.sw_teg) v(xdut.sw_peg) v(xdut.strobe) v(xdut.sample2)
+.save v(xdut.sel) v(xdut.xanalog.vhigh) v(xdut.xanalog.xswteg.gate)
+.control
+* The run goes on to 9.1 ms, or 0.1 ms past the first closure where that comes later.
+* The largest step is 0.5 us, because with a PEG attached a 1 us step across a rectifier
+* comparator's regenerative edge sent Newton to NaN, and the run stopped with "timestep too small".
+stop when v(xdut.sw_teg) gt 0.55
+stop when v(xdut.sw_peg) gt 0.55
+tran 10n 13m 0 0.5u uic
+let run_end = time[length(time)-1] + 100u
+if run_end lt 9.1m
+  let run_end = 9.1m
+end
+delete all
+stop when time gt $&run_end
+resume
+
+* first closure of either switch, and whether it belongs to the higher source
+let teg_closing = v(xdut.sw_teg) gt 0.55
+let peg_closing = v(xdut.sw_peg) gt 0.55
+let closing = teg_closing | peg_closing
+let closed_at = vecmin(closing*time + (1 - closing)*1)
+let closed = closed_at lt 1
+let switch_start_ms = (closed_at - 100u)*1e3
+let peg_higher = v(order)[0] gt 0
+let peg_first = vecmax(peg_closing*(time le closed_at))
+let teg_first = vecmax(teg_closing*(time le closed_at))
+let peg_right = peg_higher*peg_first*(1 - vecmax(teg_closing))
+let teg_right = (1 - peg_higher)*teg_first*(1 - vecmax(peg_closing))
+let source_ok = closed*(peg_right + teg_right)
+let strobing = v(xdut.strobe) gt 0.6
+let strobed_at = vecmin(strobing*time + (1 - strobing)*1)
+let first_strobe_ms = (strobed_at - 100u)*1e3
+
+* TEG switch closures over 7 to 9 ms, and those that the tracking loop commanded
 * Where the corner's store lies above the TEG's tracked level the TEG parks on the store, and
 * the switch must then stay closed.
 let points = length(time)
 let later = time[1,points-1]
 let window = (later ge 7m) & (later le 9m)
-let closed = v(xdut.xanalog.xswteg.gate) lt 0.5*v(xdut.xanalog.vhigh)
-let closures = nint(mean(window & (closed[1,points-1] gt closed[0,points-2]))*(points-1))
+let gate_closed = v(xdut.xanalog.xswteg.gate) lt 0.5*v(xdut.xanalog.vhigh)
+let closures = nint(mean(window & (gate_closed[1,points-1] gt gate_closed[0,points-2]))*(points-1))
 let closures_per_ms = closures/2
-let commanded = v(xdut.sw_teg) gt 0.55
-let command_closures = nint(mean(window & (commanded[1,points-1] gt commanded[0,points-2]))*(points-1))
+let command_closures = nint(mean(window & (teg_closing[1,points-1] gt teg_closing[0,points-2]))*(points-1))
 let command_closures_per_ms = command_closures/2
 
-echo "switch_start_ms = $&switch_start_ms"
+* With no closure in the run the start-up figure is left out, and its row fails.
+if closed
+  echo "switch_start_ms = $&switch_start_ms"
+end
+echo "source_ok = $&source_ok"
+if strobed_at lt 1
+  echo "first_strobe_ms = $&first_strobe_ms"
+end
 echo "closures_per_ms = $&closures_per_ms"
 echo "command_closures_per_ms = $&command_closures_per_ms"
 .endc
