@@ -20,6 +20,15 @@ module sequencer (
     localparam int unsigned FIRST_PERIOD = 256;
     localparam int unsigned PEAK_WAIT = 63;
 
+    // The first strobe may wait 15 cycles for the end of a conduction phase, which keeps the
+    // first closure inside 8 ms of reset. It goes at once after an end seen up to 47 cycles
+    // before, so with the PEG's half-cycle of 62.5 cycles the wait never runs out. With no
+    // conduction seen since reset it looks two cycles more, because a conduction that began
+    // in the last two cycles has not yet passed the synchroniser.
+    localparam int unsigned FIRST_WAIT = 15;
+    localparam int unsigned RECENT_PEAK = 47;
+    localparam int unsigned FIRST_LOOK = 2;
+
     typedef enum logic [1:0] {
         OPEN_INTERVAL,
         TRACK,
@@ -32,11 +41,15 @@ module sequencer (
     logic first_period;
     logic conducted;
     logic [2:0] peak_sync;
+    logic [5:0] since_peak;
     logic half;
 
     wire peak_rise = peak_sync[1] & ~peak_sync[2];
-    wire first_wait = first_period & (count == 11'(INTERVAL - 3)) & (conducted | ~peak_sync[1])
-                      & ~peak_rise & (wait_count != 6'(PEAK_WAIT - 1));
+    wire peak_stale = conducted & (since_peak > 6'(RECENT_PEAK));
+    wire peak_unseen = ~conducted & (wait_count < 6'(FIRST_LOOK));
+    wire first_wait = first_period & (count == 11'(INTERVAL - 3))
+                      & (~peak_sync[1] | peak_stale | peak_unseen)
+                      & ~peak_rise & (wait_count != 6'(FIRST_WAIT));
     wire period_end = first_period ? (count == 11'(FIRST_PERIOD - 1))
                                    : (count == 11'(PERIOD - 1));
 
@@ -44,6 +57,13 @@ module sequencer (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) peak_sync <= 3'b111;
         else peak_sync <= {peak_sync[1:0], peak};
+    end
+
+    // cycles since the last end of a conduction phase, held at 63
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) since_peak <= '1;
+        else if (peak_rise) since_peak <= '0;
+        else if (since_peak != '1) since_peak <= since_peak + 1'b1;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -59,9 +79,9 @@ module sequencer (
 
             case (state)
                 OPEN_INTERVAL: begin
-                    // The first interval after reset starts at once, so once the rectifier has
-                    // conducted its strobe waits for the end of a conduction phase, as later
-                    // intervals do at their start.
+                    // The first interval after reset starts at once, so its strobe is held
+                    // while a conduction phase is under way, or until the next end of one
+                    // when the last end is too old for rect to have kept its peak.
                     if (first_wait) begin
                         wait_count <= wait_count + 1'b1;
                     end else begin

@@ -86,13 +86,17 @@ module sequencer_reset_tb;
         check_cycles("reset, inputs known", 2);
         release_reset();
         #1 check_known("second release");
-        check_cycles("after second release", 30);
+        check_cycles("after second release", 3);
 
-        // conduction in the first interval holds its strobe for the end of the phase
+        // a conduction early in the first interval holds its strobe for the end of the next
         peak = 1'b0;
-        check_cycles("first interval, conducting", 20);
+        check_cycles("first interval, conducting", 5);
         peak = 1'b1;
-        check_cycles("first interval, after the conduction", 250);
+        check_cycles("first interval, after the conduction", 52);
+        peak = 1'b0;
+        check_cycles("first interval, strobe held", 5);
+        peak = 1'b1;
+        check_cycles("first interval, after the held strobe", 250);
 
         // a sequencer that never runs would pass on known outputs alone
         if (interval_ends < 3) $fatal(1, "only %0d intervals ended", interval_ends);

@@ -6,6 +6,9 @@ module sequencer_tb;
     localparam int PERIOD = 2048;
     localparam int FIRST_PERIOD = 256;
     localparam int PEAK_WAIT = 63;
+    localparam int FIRST_WAIT = 15;
+    localparam int RECENT_PEAK = 47;
+    localparam int FIRST_LOOK = 2;
     localparam int SEED = 20261;
 
     logic clk = 1'b0;
@@ -25,6 +28,7 @@ module sequencer_tb;
     bit waiting;
     int waited;
     int held;
+    int since_peak;
     bit conducted;
     bit [2:0] peak_seen;
     bit selected;
@@ -36,15 +40,22 @@ module sequencer_tb;
             waiting = 0;
             waited = 0;
             held = 0;
+            since_peak = 63;
             conducted = 0;
             peak_seen = 3'b111;
             selected = 1;
         end else begin
             bit rise;
             bit low;
+            bit stale;
+            bit unseen;
             rise = peak_seen[1] && !peak_seen[2];
             low = !peak_seen[1];
+            stale = conducted && since_peak > RECENT_PEAK;
+            unseen = !conducted && held < FIRST_LOOK;
             peak_seen = {peak_seen[1:0], peak};
+            if (rise) since_peak = 0;
+            else if (since_peak < 63) since_peak++;
 
             if (waiting) begin
                 waited++;
@@ -66,13 +77,14 @@ module sequencer_tb;
                     note_interval_start(0);
                 end
             end else if (period_length == FIRST_PERIOD && position == INTERVAL - 3
-                         && (conducted || low) && !rise && held != PEAK_WAIT - 1) begin
-                // first interval after reset, strobe held for the end of a conduction phase
+                         && (low || stale || unseen) && !rise && held != FIRST_WAIT) begin
+                // first interval after reset, strobe held during a conduction phase or for the
+                // end of the next one
                 held++;
                 if (low) conducted = 1;
             end else begin
                 if (period_length == FIRST_PERIOD && position == INTERVAL - 3)
-                    note_first_strobe(conducted || low, rise);
+                    note_first_strobe(held > 0 && conducted, rise);
                 if (position == INTERVAL - 2) selected = cmp;
                 position++;
                 if (low) conducted = 1;
@@ -155,9 +167,10 @@ module sequencer_tb;
     end
 
     // stimulus
-    typedef enum {NO_PEG, PEG, PEG_STUCK_LOW, PEG_ONCE, PEG_NOISE} peg_mode_t;
+    typedef enum {NO_PEG, PEG, PEG_STUCK_LOW, PEG_ONCE, PEG_NOISE, PEG_80HZ} peg_mode_t;
     peg_mode_t peg_mode = NO_PEG;
     int peg_timer;
+    int peg_phase;
     int seed = SEED;
 
     function automatic int pick(int low, int high);
@@ -176,6 +189,13 @@ module sequencer_tb;
                 peg_timer++;
                 peak = !(peg_timer > 100 && peg_timer <= 110);
             end
+            PEG_80HZ: begin
+                // 80 Hz: a conduction phase of two cycles every 62.5 cycles
+                int position;
+                position = (peg_timer + peg_phase) % 125;
+                peak = !(position < 2 || (position >= 62 && position < 64));
+                peg_timer++;
+            end
             PEG: begin
                 // rectifier conducts for a few cycles every PEG half-cycle
                 if (peg_timer == 0) begin
@@ -192,6 +212,48 @@ module sequencer_tb;
         #30;
         if (pick(0, 7) == 0) en = pick(0, 1);
     end
+
+    // first strobe after reset, against the release and against the last end of a conduction
+    localparam int FIRST_STROBE_LATEST = 77;
+    localparam int LEAD_LATEST = 51;
+    int since_release;
+    int since_end;
+    bit first_strobe_seen;
+    int latest_first_strobe;
+    int longest_lead;
+
+    always @(posedge peak) if (rst_n === 1'b1) since_end = 0;
+
+    always @(posedge clk) begin
+        if (rst_n !== 1'b1) begin
+            since_release = 0;
+            since_end = -1;
+            first_strobe_seen = 0;
+        end else begin
+            since_release++;
+            if (since_end >= 0) since_end++;
+            #1;
+            if (strobe === 1'b1 && !first_strobe_seen) begin
+                first_strobe_seen = 1;
+                latest_first_strobe = since_release > latest_first_strobe ? since_release
+                                                                          : latest_first_strobe;
+                check_bound("first strobe after reset", since_release, FIRST_STROBE_LATEST);
+                if (peg_mode == PEG_80HZ) begin
+                    longest_lead = since_end > longest_lead ? since_end : longest_lead;
+                    check_bound("first strobe after a conduction end", since_end, LEAD_LATEST);
+                end
+            end
+        end
+    end
+
+    task automatic check_bound(string what, int cycles, int latest);
+        checks++;
+        if (cycles < 0 || cycles > latest) begin
+            failures++;
+            if (failures <= 20)
+                $display("FAIL %0d us %s after %0d cycles, latest %0d", $time, what, cycles, latest);
+        end
+    endtask
 
     task automatic run_cycles(int cycles);
         repeat (cycles) @(posedge clk);
@@ -229,6 +291,13 @@ module sequencer_tb;
         apply_reset(3);
         run_mode(PEG, FIRST_PERIOD + PERIOD);
 
+        // an 80 Hz PEG at every phase against the first interval
+        for (int phase = 0; phase < 125; phase++) begin
+            apply_reset(1);
+            peg_phase = phase;
+            run_mode(PEG_80HZ, 90);
+        end
+
         expect_coverage("three first periods", first_periods >= 3);
         expect_coverage("intervals at once", starts_at_once >= 4);
         expect_coverage("intervals on a peak edge", starts_on_peak >= 3);
@@ -243,6 +312,8 @@ module sequencer_tb;
                  starts_at_once, starts_on_peak, starts_on_timeout);
         $display("first strobes: at once %0d, on peak %0d, timed out %0d",
                  first_at_once, first_on_peak, first_on_timeout);
+        $display("first strobe at most %0d cycles after reset, 80 Hz PEG at most %0d after a conduction end",
+                 latest_first_strobe, longest_lead);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
