@@ -19,12 +19,20 @@ xstore sto vddpin store_supply
 * terminal a high failed.
 .param turn={phase < 10 ? phase + 180 : phase}
 .param release={100u + turn/(360*80)}
+* The first strobe comes within 77 cycles of reset, and its decision 0.2 ms later.
+.csparam case_end={release + 8.0m}
 .ic v(teg)={teg_voc} v(xstore.charge)={vdd} v(sto)={vdd}
 .ic v(pega)=0 v(pegb)={peg_voc}
 
 * rect starts 50 mV below the crest, lower than the running rectifier leaves it, so the
 * conduction phases before the strobe set the sampled level.
 .ic v(rect)={peg_voc-0.05}
+
+* Both dividers' taps are stated too, and every node has 1 TOhm to ground (rshunt). Without
+* them the operating point failed, gmin and source stepping both, with the PEG divider twice as
+* long or with the clock's stop below, and the supplies started near zero.
+.ic v(xdut.xanalog.teg4)={teg_voc/4} v(xdut.xanalog.teg8)={teg_voc/8}
+.ic v(xdut.xanalog.peg4)={peg_voc/4} v(xdut.xanalog.peg8)={peg_voc/8}
 
 * Diode b has just conducted and is spent, diode a is armed, as a running rectifier holds them
 * at this crest.
@@ -34,7 +42,12 @@ xstore sto vddpin store_supply
 + v(xdut.xanalog.xrect.heldbs)={peg_voc-0.05}
 
 * clock and reset
-vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
+* The clock stops within about 1 us of sample2's rise, so the sequencer stays at count 63 with
+* both switches open and sel loaded, and no tracking follows the decision.
+vclkpulse clkpulse 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
+bdone 0 done i={v(xdut.sample2) > 0.6 && v(done) < 1.5 ? 1u : 0}
+cdone done 0 1p
+bclk clk 0 v={v(clkpulse)*max(0, 1 - v(done))}
 vrst rst_n 0 pwl(0 0 {release} 0 {release+50n} {vdd})
 
 * carry the case into the control block
@@ -44,17 +57,12 @@ vpeak peak_current 0 {6.2832*80*0.2u*peg_voc}
 
 .save v(order) v(rect) v(teg) v(xdut.strobe) v(xdut.sel) v(xdut.xanalog.teg8) v(xdut.xanalog.peg8)
 + v(release) v(peak_current) v(pega) v(pegb) v(xdut.xanalog.xrect.gatea) v(xdut.xanalog.xrect.gateb)
-.option method=gear reltol=1e-4 chgtol=1e-17
+.option method=gear reltol=1e-4 chgtol=1e-17 rshunt=1e12
 .control
-* The run pauses at the first strobe and continues only until the decision has reached sel.
-* It starts from an operating point with the stated nodes held, not from uic. Under uic no
-* diode conducted in the interval with the PEG higher from 105 deg on.
-stop when v(xdut.strobe) gt 0.6
-tran 10n 24m 0 2u
-let run_end = time[length(time)-1] + 200u
-delete all
-stop when time gt $&run_end
-resume
+* The run starts from an operating point with the stated nodes held, not from uic. Under uic no
+* diode conducted in the interval with the PEG higher from 105 deg on. It is never paused, because
+* runs paused at the strobe or at a quiet time failed to resume (timestep too small with no NaN).
+tran 10n $&case_end 0 2u
 
 * first decision
 meas tran first_strobe when v(xdut.strobe)=0.6 rise=1

@@ -16,7 +16,7 @@ xdteg teg teg4 teg8 0 0 0 vdd vhigh vdd 0 divider
 * rectified peg node at its peak
 crect rect 0 0.2u
 .ic v(rect)={vpeg}
-xdpeg rect peg4 peg8 0 0 0 vdd vhigh vdd 0 divider
+xdpeg rect peg4 peg8 0 0 0 vdd vhigh vdd 0 divider stretch=2
 
 * rail selector gives vhigh at the higher source
 xrail teg rect vdd vhigh 0 nbias rail_select

@@ -20,23 +20,15 @@ vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
 * carry the case into the control block
 vorder order 0 {peg_voc - 2.4}
 
+* The largest step is 0.5 us with a PEG attached, because a 1 us step across a rectifier
+* comparator's regenerative edge sent Newton to NaN and the run stopped with "timestep too small".
+.csparam largest_step={peg_voc > 0 ? 0.5u : 1u}
+
 .option method=gear reltol=1e-4 chgtol=1e-17
 .save v(teg) v(sto) v(order) v(xdut.sw_teg) v(xdut.sw_peg) v(xdut.strobe) v(xdut.sample2)
 .save v(xdut.sel) v(xdut.xanalog.vhigh) v(xdut.xanalog.xswteg.gate)
 .control
-* The run goes on to 9.1 ms, or 0.1 ms past the first closure where that comes later.
-* The largest step is 0.5 us, because with a PEG attached a 1 us step across a rectifier
-* comparator's regenerative edge sent Newton to NaN, and the run stopped with "timestep too small".
-stop when v(xdut.sw_teg) gt 0.55
-stop when v(xdut.sw_peg) gt 0.55
-tran 10n 13m 0 0.5u uic
-let run_end = time[length(time)-1] + 100u
-if run_end lt 9.1m
-  let run_end = 9.1m
-end
-delete all
-stop when time gt $&run_end
-resume
+tran 10n 9.1m 0 $&largest_step uic
 
 * first closure of either switch, and whether it belongs to the higher source
 let teg_closing = v(xdut.sw_teg) gt 0.55
@@ -67,7 +59,7 @@ let closures_per_ms = closures/2
 let command_closures = nint(mean(window & (teg_closing[1,points-1] gt teg_closing[0,points-2]))*(points-1))
 let command_closures_per_ms = command_closures/2
 
-* With no closure in the run the start-up figure is left out, and its row fails.
+* With no closure by 9 ms after reset the start-up figure is left out, and its row fails.
 if closed
   echo "switch_start_ms = $&switch_start_ms"
 end

@@ -1,37 +1,37 @@
-.subckt divider src tap4 tap8 trim0 trim1 trim2 trim3 vhigh vdd vss
+.subckt divider src tap4 tap8 trim0 trim1 trim2 trim3 vhigh vdd vss stretch=1
 * string of 375 kohm units
-xr0 vss a vss rhigh w=2u l=529.3u $ unit, 2 um wide for matching
+xr0 vss a vss rhigh w=2u l={529.3u*stretch} $ unit, 2 um wide for matching
 * The taps sit 2 % above /8, because the loop's untrimmed midpoint at code 8 read 2 % low.
-xr1 a t0 vss rhigh w=2u l=486.94u $ 0.92 unit, tap t0 at 0.96 of /8
-xs0 t0 t1 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs1 t1 t2 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs2 t2 t3 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs3 t3 t4 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs4 t4 t5 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs5 t5 t6 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs6 t6 t7 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs7 t7 t8 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs8 t8 t9 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs9 t9 t10 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs10 t10 t11 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs11 t11 t12 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs12 t12 t13 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs13 t13 t14 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xs14 t14 t15 vss rhigh w=2u l=7.83u $ trim step, 0.75% of /8
-xr2 t15 b vss rhigh w=2u l=452.54u $ 0.855 unit, b at 3 units
-xr3 b tap4 vss rhigh w=2u l=529.3u $ unit
-xu0 tap4 u0 vss rhigh w=2u l=529.3u $ unit
-xu1 u0 u1 vss rhigh w=2u l=529.3u $ unit
-xu2 u1 u2 vss rhigh w=2u l=529.3u $ unit
-xu3 u2 u3 vss rhigh w=2u l=529.3u $ unit
-xu4 u3 u4 vss rhigh w=2u l=529.3u $ unit
-xu5 u4 u5 vss rhigh w=2u l=529.3u $ unit
-xu6 u5 u6 vss rhigh w=2u l=529.3u $ unit
-xu7 u6 u7 vss rhigh w=2u l=529.3u $ unit
-xu8 u7 u8 vss rhigh w=2u l=529.3u $ unit
-xu9 u8 u9 vss rhigh w=2u l=529.3u $ unit
-xu10 u9 u10 vss rhigh w=2u l=529.3u $ unit
-xu11 u10 src vss rhigh w=2u l=529.3u $ unit
+xr1 a t0 vss rhigh w=2u l={486.94u*stretch} $ 0.92 unit, tap t0 at 0.96 of /8
+xs0 t0 t1 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs1 t1 t2 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs2 t2 t3 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs3 t3 t4 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs4 t4 t5 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs5 t5 t6 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs6 t6 t7 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs7 t7 t8 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs8 t8 t9 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs9 t9 t10 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs10 t10 t11 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs11 t11 t12 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs12 t12 t13 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs13 t13 t14 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xs14 t14 t15 vss rhigh w=2u l={7.83u*stretch} $ trim step, 0.75% of /8
+xr2 t15 b vss rhigh w=2u l={452.54u*stretch} $ 0.855 unit, b at 3 units
+xr3 b tap4 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu0 tap4 u0 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu1 u0 u1 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu2 u1 u2 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu3 u2 u3 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu4 u3 u4 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu5 u4 u5 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu6 u5 u6 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu7 u6 u7 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu8 u7 u8 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu9 u8 u9 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu10 u9 u10 vss rhigh w=2u l={529.3u*stretch} $ unit
+xu11 u10 src vss rhigh w=2u l={529.3u*stretch} $ unit
 
 * trim tree, 16 taps to tap8
 xm1_0 n1_0 g0n t0 vss sg13_hv_nmos w=1u l=0.45u $ carries no dc current

@@ -6,7 +6,9 @@ xrail teg rect vdd vhigh vss nbias rail_select
 * generators
 xrect pega pegb rect peak vdd vss nbias rectifier
 xdivteg teg teg4 teg8 trim0 trim1 trim2 trim3 vhigh vdd vss divider
-xdivpeg rect peg4 peg8 trim0 trim1 trim2 trim3 vhigh vdd vss divider
+* The PEG divider has twice the TEG's resistance, because rect must hold its crest on 0.2 uF
+* until the strobe. Its /8 tap, about 1.3 Mohm, settles onto C1 with a 2.5 us time constant.
+xdivpeg rect peg4 peg8 trim0 trim1 trim2 trim3 vhigh vdd vss divider stretch=2
 
 * selection and sampling
 xselect teg8 peg8 strobe cmp vdd vss pbias select_comparator

@@ -52,17 +52,17 @@ xca1 cona gatea rect rect sg13_hv_pmos w=0.5u l=1u $ gate sense, minimum hv
 xca2 cona gatea vss vss sg13_hv_nmos w=0.5u l=1u $ gate sense, minimum hv
 xcb1 conb gateb rect rect sg13_hv_pmos w=0.5u l=1u $ gate sense, minimum hv
 xcb2 conb gateb vss vss sg13_hv_nmos w=0.5u l=1u $ gate sense, minimum hv
-xla1 la1 pegb rect rect sg13_hv_pmos w=0.5u l=20u $ long, low crowbar while pegb passes mid-rail
+xla1 la1 pegb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla2 spenta armeda la1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
-xla3 spenta pegb vss vss sg13_hv_nmos w=0.5u l=20u $ long, low crowbar while pegb passes mid-rail
+xla3 spenta pegb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla4 spenta armeda vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla5 la5 cona rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla6 armeda heldas la5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xla7 armeda cona vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xla8 armeda heldas vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
-xlb1 lb1 pega rect rect sg13_hv_pmos w=0.5u l=20u $ long, low crowbar while pega passes mid-rail
+xlb1 lb1 pega rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb2 spentb armedb lb1 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
-xlb3 spentb pega vss vss sg13_hv_nmos w=0.5u l=20u $ long, low crowbar while pega passes mid-rail
+xlb3 spentb pega vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb4 spentb armedb vss vss sg13_hv_nmos w=0.5u l=1u $ nor, minimum hv
 xlb5 lb5 conb rect rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv
 xlb6 armedb heldbs lb5 rect sg13_hv_pmos w=0.5u l=1u $ nor, minimum hv

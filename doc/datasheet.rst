@@ -62,10 +62,13 @@ edge of ``peak`` (the end of a conduction phase), after a wait of at most 63 cyc
 half-cycle then lies inside the interval, and ``rect`` reaches its peak before the strobe at any PEG
 phase. Without a PEG the interval starts at once.
 
-The first interval after reset starts at once at any PEG phase. Once the rectifier has conducted in
-it, count 61 is held until the next rising edge of ``peak``, for at most 63 cycles, so the strobe
-follows the end of a conduction phase by the flag's two-stage synchroniser and one cycle. Without
-conduction in the interval the counts run straight through, as in the table above.
+The first interval after reset starts at once at any PEG phase, and a PEG's crest can fall
+anywhere inside it. Count 61 is held while a conduction phase is under way, and, when the last
+rising edge of ``peak`` came more than 47 cycles before, until the next one. With no conduction
+since reset it is held for two cycles, because a conduction phase that began in the last two
+cycles has not yet passed the flag's synchroniser. The hold never exceeds 15 cycles. With an 80 Hz
+PEG the strobe therefore comes within 51 cycles of the end of a conduction phase, and the interval
+ends within 79 cycles of reset at any phase.
 
 Rectifier
 ~~~~~~~~~
@@ -161,9 +164,13 @@ Reset and start-up
 ~~~~~~~~~~~~~~~~~~
 
 Reset opens both switches and starts an interval at once, so a TEG alone starts switching about
-6.5 ms after reset. With a PEG the first strobe waits for the end of a conduction phase, so the first
-closure comes up to 6.3 ms later. The first period after reset lasts 256 cycles, so that a PEG whose ``rect`` is
-still charging at the first decision is seen again 25.6 ms later.
+6.5 ms after reset. With a PEG attached the first strobe can be held for up to 15 cycles, so the
+first closure comes at most 1.5 ms later, inside the 8 ms of the start-up row at every PEG phase.
+Between crests ``rect`` sags by its idle load, so at the phases where the strobe comes 5 ms after a
+crest the select margin is about 3 mV smaller than right after one. The PEG's divider is therefore
+twice as long as the TEG's (11.6 MOhm), so that it draws 0.25 uA from ``rect`` and not 0.5 uA. The
+first period after reset lasts 256 cycles, so that a PEG whose ``rect`` is still charging at the
+first decision is seen again 25.6 ms later.
 
 Pins
 ----
@@ -583,6 +590,38 @@ nothing.
      -
      - core extracted
      - CI 21a4bf7
+   * - ``startup_peg_higher``
+     - the same with the PEG at 3.0 V, above the TEG, at 20 and 148 deg
+     - <= 8 ms
+     -
+     -
+     -
+     - core extracted
+     - not yet run in CI
+   * - ``startup_peg_higher_source``
+     - in that start, the PEG's switch closes first and the TEG's never
+     - 1
+     -
+     -
+     -
+     - core extracted
+     - not yet run in CI
+   * - ``startup_peg_lower``
+     - the same with the PEG at 2.0 V, below the TEG, at 90 and 148 deg
+     - <= 8 ms
+     -
+     -
+     -
+     - core extracted
+     - not yet run in CI
+   * - ``startup_peg_lower_source``
+     - in that start, the TEG's switch closes first and the PEG's never
+     - 1
+     -
+     -
+     -
+     - core extracted
+     - not yet run in CI
    * - ``enable_delay``
      - enable comparator delay, 10 mV overdrive
      - <= 1.5 us

@@ -255,8 +255,8 @@ list with its figure.
      - ``make peg_phase`` decides in 18 of 24 cases, and the worst margin is 4.82 mV against 5.6 mV.
      - high
      - Every case starts at the PEG's crest, where the operating point holds, and reset is held until
-       the case's phase. Once the rectifier has conducted in the first interval, the sequencer holds
-       count 61 until the end of the next conduction phase, for at most 63 cycles. All 26 cases
+       the case's phase. The sequencer holds count 61 of the first interval for the end of a
+       conduction phase, for at most 15 cycles (finding 10). All 26 cases
        (24 phases and 127 and 172 deg) decide right with at least 8.79 mV of margin
        (``make peg_phase JOBS=3`` on 5b78437). ``rect``'s idle load stays at 1.46 uA against 1 uA,
        after three recorded attempts, and is open.
@@ -311,3 +311,9 @@ list with its figure.
        most about forty units, so a forward drop of about 0.18 V outruns it.
      - the project's rows ``rectifier_forward_off`` (with ``rect`` pulled down at 30 V/ms),
        ``rect_start_forward_off`` and ``peg_forward_off``, each at every corner and under 0.2 V
+   * - 10
+     - A PEG's first strobe waited up to 63 cycles for a crest, so the first closure came 12.05 ms
+       after reset.
+     - high
+     - The hold is at most 15 cycles, and the PEG divider is twice as long.
+     - ``startup_peg_higher``, ``startup_peg_lower``

@@ -488,6 +488,46 @@ and the select margin with the PEG higher fell from 10.0 mV at 0 deg to 4.96 mV 
 it, until the end of the next conduction phase, as later intervals wait for it at their start.
 Without conduction the interval is unchanged, so a TEG alone keeps its start-up timing.
 
+Start-up with a PEG attached
+----------------------------
+
+The wait of the first interval for the end of a conduction phase (First decision away from a
+crest) held the strobe for up to 63 cycles whenever the rectifier had conducted, and a PEG that
+charges an empty ``rect`` always conducts there. With the PEG attached in the start-up bench at the
+slow corner, the first closure came 12.05 ms after reset with the PEG at 3.0 V and 20 deg and
+9.55 ms with it at 2.0 V and 90 deg, against 8 ms (``signoff sim`` of ``startup`` on 623a630 with
+the PEG cases). The hold is now at most 15 cycles: while a conduction phase is under way, until the
+next end where the last one is over 47 cycles old, and for two cycles where none has been seen
+since reset. The strobe can then come 5.1 ms after a crest, where ``rect`` has sagged.
+
+- With that sequencer alone, the phase sweep's case with the PEG higher at 135 deg read 5.38 mV
+  against the 5.6 mV of ``peg_phase_margin``, with 38 mV of sag (``signoff sim`` of the two cases
+  at 127 and 135 deg).
+- The spent latches' NOR inputs from the other PEG terminal, minimum devices that conduct both ways
+  while that terminal passes mid-rail, drew 0.25 uA on average and up to 13.9 uA (the rectifier
+  alone, typical corner). At 20 um long they drew 0.01 uA and the 135 deg case read 6.92 mV, but
+  ``rect_start`` then had a half-cycle with no turn-on at the slow corner, ``make rect_levels``
+  stopped at 8 of 46 levels against 2, and the phase sweep's case at 45 deg stopped at 9.68 ms
+  (not classified, because the change was dropped).
+- With only the series pull-up of each NOR 40 um long, the crowbar was 0.008 uA and ``make
+  rect_levels`` stopped at 2 levels (NaN, a solver runaway), but the ``rect_start`` half-cycle
+  without a turn-on stayed. There ``rect`` sits within 25 mV of the crest, below the turn-on
+  threshold, so neither the diode nor its body diode conducts, and the row
+  ``rect_start_turn_ons_missed`` still fails. The rectifier was left as it was.
+- The PEG's divider twice as long, as tried before for the idle load (PEG divider on rect), draws
+  0.25 uA less. Over the phase sweep the least margin is then 6.54 mV at 135 deg. That divider had
+  left the cases with the TEG higher without a strobe; the cause was the operating point, which
+  failed with those cases' stated nodes and started the supplies near zero. The deck now states
+  both dividers' taps as well, and the operating point converges.
+
+The phase sweep's case at 105 deg once stopped at the strobe's rising edge, where the deck paused
+the run: the resume failed with "timestep too small" and no NaN, and the same case ran through the
+edge without the pause. The deck now runs each case to a fixed end 8.1 ms after reset.
+
+With the PEG at 3.0 V and 148 deg, a 1 us largest step stopped the start-up run at 1.068 ms with
+"timestep too small", and ``show`` of a diode device after the stop read NaN, a Newton runaway. The
+start-up deck runs with a largest step of 0.5 us where a PEG is attached.
+
 Misses at the corner crossings
 ------------------------------
 
