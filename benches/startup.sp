@@ -24,11 +24,15 @@ vorder order 0 {peg_voc - 2.4}
 * comparator's regenerative edge sent Newton to NaN and the run stopped with "timestep too small".
 .csparam largest_step={peg_voc > 0 ? 0.5u : 1u}
 
+* A run with the PEG ends at 8.1 ms, past the latest first closure that meets the row, to save
+* tracking time at the short step. With the PEG idle it goes on to 9.1 ms for the closure count.
+.csparam run_end={peg_voc > 0 ? 8.1m : 9.1m}
+
 .option method=gear reltol=1e-4 chgtol=1e-17
 .save v(teg) v(sto) v(order) v(xdut.sw_teg) v(xdut.sw_peg) v(xdut.strobe) v(xdut.sample2)
 .save v(xdut.sel) v(xdut.xanalog.vhigh) v(xdut.xanalog.xswteg.gate)
 .control
-tran 10n 9.1m 0 $&largest_step uic
+tran 10n $&run_end 0 $&largest_step uic
 
 * first closure of either switch, and whether it belongs to the higher source
 let teg_closing = v(xdut.sw_teg) gt 0.55
@@ -47,19 +51,21 @@ let strobing = v(xdut.strobe) gt 0.6
 let strobed_at = vecmin(strobing*time + (1 - strobing)*1)
 let first_strobe_ms = (strobed_at - 100u)*1e3
 
-* TEG switch closures over 7 to 9 ms, and those that the tracking loop commanded
+* TEG switch closures from 7 ms to 0.1 ms before the end, and those that the tracking loop
+* commanded
 * Where the corner's store lies above the TEG's tracked level the TEG parks on the store, and
 * the switch must then stay closed.
 let points = length(time)
 let later = time[1,points-1]
-let window = (later ge 7m) & (later le 9m)
+let window_ms = (run_end - 7.1m)*1e3
+let window = (later ge 7m) & (later le run_end - 0.1m)
 let gate_closed = v(xdut.xanalog.xswteg.gate) lt 0.5*v(xdut.xanalog.vhigh)
 let closures = nint(mean(window & (gate_closed[1,points-1] gt gate_closed[0,points-2]))*(points-1))
-let closures_per_ms = closures/2
+let closures_per_ms = closures/window_ms
 let command_closures = nint(mean(window & (teg_closing[1,points-1] gt teg_closing[0,points-2]))*(points-1))
-let command_closures_per_ms = command_closures/2
+let command_closures_per_ms = command_closures/window_ms
 
-* With no closure by 9 ms after reset the start-up figure is left out, and its row fails.
+* With no closure in the run the start-up figure is left out, and its row fails.
 if closed
   echo "switch_start_ms = $&switch_start_ms"
 end
