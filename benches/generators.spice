@@ -24,3 +24,9 @@ cstore charge 0 47u
 resr charge sto 0.1
 vcontrol sto vddpin 0
 .ends
+
+* A clock or reset pin driven through 1 kOhm of driver into 1 pF of pad.
+.subckt pad drive pin
+rdrive drive pin 1k
+cpad pin 0 1p
+.ends

@@ -15,11 +15,14 @@ vstopin sto stopin 0
 * state with uic: TEG settled at open circuit, store at the corner's supply, everything else empty.
 .ic v(teg)={teg_voc} v(xstore.charge)={vdd} v(sto)={vdd} v(rect)=0
 
-* clock and reset
-vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
-vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
+* clock and reset, 10 ns edges through the pads
+vclk clkdrive 0 pulse(0 {vdd} 50u 10n 10n 49.99u 100u)
+xclkpad clkdrive clk pad
+vrst rstdrive 0 pwl(0 0 100u 0 100.01u {vdd})
+xrstpad rstdrive rst_n pad
 
 .save v(voc) v(teg) v(sto) i(v.xstore.vcontrol) v(xdut.sel) v(xdut.sw_teg) v(xdut.sw_peg)
+.save v(xdut.strobe) v(xdut.sample2)
 .save v(xdut.en) v(xdut.xanalog.set) v(xdut.xanalog.reset)
 .control
 * The switch's third closure comes at 6.74 ms at the typical corner and 6.86 ms at the slow one,
@@ -79,6 +82,13 @@ while vecmax(pending) gt 0
 end
 * latch edge count end
 
+* first interval: the strobe after reset and the samples taken in the run
+let strobing = v(xdut.strobe) gt 0.6
+let strobed_at = vecmin(strobing*time + (1 - strobing)*1)
+let first_strobe_ms = (strobed_at - 100u)*1e3
+let sampling = v(xdut.sample2) gt 0.6
+let samples = nint(mean(sampling[1,points-1] gt sampling[0,points-2])*(points-1))
+
 echo "teg_window_power_pct = $&teg_window_power_pct"
 echo "midpoint_error_pct = $&midpoint_error_pct"
 echo "control_power_uw = $&control_power_uw"
@@ -87,4 +97,8 @@ echo "latch_en_rises = $&latch_en_rises"
 echo "latch_set_rises = $&latch_set_rises"
 echo "latch_reset_rises = $&latch_reset_rises"
 echo "latch_flips_uncaused = $&latch_flips_uncaused"
+if strobed_at lt 1
+  echo "first_strobe_ms = $&first_strobe_ms"
+end
+echo "samples = $&samples"
 .endc
