@@ -1,5 +1,6 @@
 two-stage hold of the TEG /8 tap, loaded by the threshold buffer
 .option method=gear reltol=1e-4
+.include benches/generators.spice
 
 vdd vdd 0 {vdd}
 xbias vdd 0 pbias nbias bias
@@ -18,8 +19,10 @@ xrail teg rect vdd vhigh 0 nbias rail_select
 xdivider teg tap4 tap8 0 0 0 vdd vhigh vdd 0 divider
 
 * sequencer phases, through d_cosim and the transistor drivers
-vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
-vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
+vclk clkdrive 0 pulse(0 {vdd} 50u 10n 10n 49.99u 100u)
+xclkpad clkdrive clk pad
+vrst rstdrive 0 pwl(0 0 100u 0 100.01u {vdd})
+xrstpad rstdrive rst_n pad
 ain [clk rst_n vdd vdd vdd] [dclk drst_n dcmp den dpeak] to_logic
 aseq [dclk drst_n dcmp den dpeak] [dopen dstrobe dsample1 dsample2 dsel dsw_teg dsw_peg] sequencer_logic
 aout [dsample1 dsample2 dsw_teg] [bsample1 bsample2 bswitch] from_logic
@@ -27,7 +30,7 @@ xb1 bsample1 sample1 vdd 0 logic_buffer
 xb2 bsample2 sample2 vdd 0 logic_buffer
 xb3 bswitch switch vdd 0 logic_buffer
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-.model to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
 
 xhold tap8 hold sample1 sample2 vhigh vdd 0 sample_hold

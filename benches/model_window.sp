@@ -18,9 +18,11 @@ xstore sto vddpin store_supply
 * clock and reset
 * Counts 1 to 60 of the open interval run at 1 MHz to save simulated time. From count 60 on the
 * clock is the real 10 kHz, so the strobe, both samples and tracking keep their real timing.
-vrst rst_n 0 pwl(0 0 20u 0 20.05u {vdd})
-vfast clk clk_real pulse(0 {vdd} 10.5u 10n 10n 490n 1u 70)
-vreal clk_real 0 pulse(0 {vdd} 179.5u 50n 50n 49.95u 100u)
+vrst rstdrive 0 pwl(0 0 20u 0 20.01u {vdd})
+xrstpad rstdrive rst_n pad
+vfast clkdrive clk_real pulse(0 {vdd} 10.5u 10n 10n 490n 1u 70)
+vreal clk_real 0 pulse(0 {vdd} 179.5u 10n 10n 49.99u 100u)
+xclkpad clkdrive clk pad
 
 .option method=gear reltol=1e-3 chgtol=1e-17
 .save v(teg) v(voc) v(sto) v(xdut.sw_teg) v(xdut.sample1) v(xdut.sample2) i(vload)

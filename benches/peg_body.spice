@@ -17,8 +17,10 @@ vstopin sto stopin 0
 .ic v(teg)={teg_voc} v(xstore.charge)={vdd} v(sto)={vdd} v(rect)={peg_voc-0.05}
 
 * clock and reset
-vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
-vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
+vclk clkdrive 0 pulse(0 {vdd} 50u 10n 10n 49.99u 100u)
+xclkpad clkdrive clk pad
+vrst rstdrive 0 pwl(0 0 100u 0 100.01u {vdd})
+xrstpad rstdrive rst_n pad
 
 .option method=gear reltol=1e-4 chgtol=1e-17
 .save v(voc) v(rect) v(sto) v(teg) i(vstopin) v(xdut.sel) v(xdut.sw_peg) v(xdut.sw_teg)

@@ -44,11 +44,13 @@ xstore sto vddpin store_supply
 * clock and reset
 * The clock stops within about 1 us of sample2's rise, so the sequencer stays at count 63 with
 * both switches open and sel loaded, and no tracking follows the decision.
-vclkpulse clkpulse 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
+vclkpulse clkpulse 0 pulse(0 {vdd} 50u 10n 10n 49.99u 100u)
 bdone 0 done i={v(xdut.sample2) > 0.6 && v(done) < 1.5 ? 1u : 0}
 cdone done 0 1p
-bclk clk 0 v={v(clkpulse)*max(0, 1 - v(done))}
-vrst rst_n 0 pwl(0 0 {release} 0 {release+50n} {vdd})
+bclk clkdrive 0 v={v(clkpulse)*max(0, 1 - v(done))}
+xclkpad clkdrive clk pad
+vrst rstdrive 0 pwl(0 0 {release} 0 {release+10n} {vdd})
+xrstpad rstdrive rst_n pad
 
 * carry the case into the control block
 vorder order 0 {teg_voc - peg_voc}

@@ -13,9 +13,11 @@ xstore sto vddpin store_supply
 * stated start, TEG connected at reset, rect empty
 .ic v(teg)=0 v(xstore.charge)={vdd} v(sto)={vdd} v(rect)=0
 
-* clock and reset
-vclk clk 0 pulse(0 {vdd} 50u 50n 50n 49.95u 100u)
-vrst rst_n 0 pwl(0 0 100u 0 100.05u {vdd})
+* clock and reset, 10 ns edges through the pads
+vclk clkdrive 0 pulse(0 {vdd} 50u 10n 10n 49.99u 100u)
+xclkpad clkdrive clk pad
+vrst rstdrive 0 pwl(0 0 100u 0 100.01u {vdd})
+xrstpad rstdrive rst_n pad
 
 * carry the case into the control block
 vorder order 0 {peg_voc - 2.4}

@@ -19,6 +19,8 @@ xbsw_teg bsw_teg sw_teg vdd vss logic_buffer
 xbsw_peg bsw_peg sw_peg vdd vss logic_buffer
 
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-.model to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
+* One threshold at vdd/2, as a CMOS input switches. With a band between two thresholds a time
+* point inside it passed x to the sequencer, and posedge clk fired on 0 to x and again on x to 1.
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
 .ends

@@ -264,7 +264,9 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case pass
 enable comparators are simulated from their layouts' capacitance extraction and every other block
 from its schematic with estimated wire loads. "Extracted" marks the enable comparator's own bench,
 where that comparator is simulated from its extraction. "Schematic" means that the bench contains no
-drawn block. Each whole-circuit figure comes from a run from reset with the sequencer in Icarus. Mismatch
+drawn block. Each whole-circuit figure comes from a run from reset with the sequencer in Icarus,
+whose clock and reset reach the pins through 1 kOhm into 1 pF with 10 ns edges. The top cell passes
+each logic input to the sequencer at one threshold, half of ``vdd``, as a CMOS input switches. Mismatch
 rows give the worst sample. A blank cell is a corner that the row does not name. Stretch rows gate
 nothing.
 
@@ -591,6 +593,22 @@ nothing.
      -
      - core extracted
      - CI 21a4bf7
+   * - ``first_strobe``
+     - first strobe after reset, clock through 1 kOhm into 1 pF
+     - 6.1 to 7.7 ms
+     -
+     -
+     -
+     - core extracted
+     - not yet run in CI
+   * - ``first_interval_samples``
+     - samples in the 9.1 ms from reset, the same clock
+     - 1
+     -
+     -
+     -
+     - core extracted
+     - not yet run in CI
    * - ``startup_peg_higher``
      - the same with the PEG at 3.0 V, above the TEG, at 20 and 148 deg
      - <= 8 ms

@@ -317,3 +317,9 @@ list with its figure.
      - high
      - The hold is at most 15 cycles, and the PEG divider is twice as long.
      - ``startup_peg_higher``, ``startup_peg_lower``
+   * - 11
+     - Through 1 kOhm into 1 pF the top cell's two-threshold bridges passed x, so clock edges
+       counted twice, the first strobe was skipped and the TEG was never tracked.
+     - high
+     - One threshold at half of ``vdd``, and pads on every whole-circuit bench.
+     - ``first_strobe``, ``first_interval_samples``

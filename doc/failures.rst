@@ -528,6 +528,21 @@ With the PEG at 3.0 V and 148 deg, a 1 us largest step stopped the start-up run 
 "timestep too small", and ``show`` of a diode device after the stop read NaN, a Newton runaway. The
 start-up deck runs with a largest step of 0.5 us where a PEG is attached.
 
+Clock edges counted twice through a pad
+---------------------------------------
+
+The top cell's input bridges had two thresholds, 0.4 and 0.6 of ``vdd``, and passed an unknown to
+the sequencer for a time point between them. Every bench drove ``clk`` from an ideal source with
+50 ns edges, and the solver places its points at the corners of such an edge, so none fell inside
+the band. Through 1 kOhm into 1 pF with 10 ns edges, points fell inside it, ``posedge clk`` fired on
+0 to x and again on x to 1, and the interval count skipped counts. In ``system`` at the typical
+corner no strobe came, ``sel`` was loaded from the unpowered comparator as the PEG, and the TEG was
+never tracked (2.89 % window power, ``signoff sim`` on c02b1cb with the pads). Each bridge now has
+one threshold at half of ``vdd``, and the same run strobes 6.15 ms after reset, samples once and
+tracks the TEG at 99.85 %. Every whole-circuit bench, and the hold bench, drives ``clk`` and
+``rst_n`` through the same pads. The pads add about 30 % of time points to a whole-circuit run
+(46 700 against 35 600 over 7.5 ms of ``system`` at the typical corner).
+
 Misses at the corner crossings
 ------------------------------
 
