@@ -125,7 +125,9 @@ which move the pass device's well, do not reach the detector. While the switch i
 branch sinks two units, and the switch closes once the source leads the store by about 44 mV. Once
 it is closed one unit is disconnected, and the switch opens only as its current runs out. The
 hysteresis is therefore wider than the drop of a closed switch at the smallest current it must hold,
-which is 11 to 14 mV for a 2.4 V TEG parked on a 1.3 V store.
+which is 11 to 14 mV for a 2.4 V TEG parked on a 1.3 V store. Each power switch's forward detector
+draws a further 100 nA from ``sto`` (its 50 nA reference and its copy), which the row
+``control_power`` does not include.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +356,7 @@ nothing.
      - model
      - CI 21a4bf7
    * - ``control_power``
-     - control power from the store while tracking
+     - control power at the ``vdd`` pin while tracking
      - < 6 uW
      - 1.033 uW
      -

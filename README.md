@@ -51,7 +51,7 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 | TEG power over whole sample periods | >= 92 % | 97.52 % | 97.50 % | 97.55 % | model |
 | model against the transistors' window power | <= 3 % | 0.033 % | 0.054 % | 0.019 % | model |
 | source choice, PEG at 2.6 V | 1 | 1 | 1 | 1 | core extracted |
-| control power from the store | < 6 uW | 1.03 uW | | | core extracted |
+| control power at the `vdd` pin | < 6 uW | 1.03 uW | | | core extracted |
 | TEG window power, PEG absent | >= 95 % | 99.85 % | 99.82 % | 99.89 % | core extracted |
 | enable latch flips with no cause, with and without the PEG | 0 | 0 | 0 | 0 | core extracted |
 | PEG harvest over four cycles, of C VOC^2 f | >= 85 % | stopped at 40.644 ms | | | core extracted |
