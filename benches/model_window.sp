@@ -16,11 +16,12 @@ xstore sto vddpin store_supply
 .ic v(teg)=@VOC@ v(xstore.charge)={vdd} v(sto)={vdd} v(rect)=0
 
 * clock and reset
-* Counts 1 to 60 of the open interval run at 1 MHz to save simulated time. From count 60 on the
+* Counts 1 to 60 of the open interval and the first of the two cycles that the first strobe
+* waits at count 61 with no conduction seen run at 1 MHz to save simulated time. From then on the
 * clock is the real 10 kHz, so the strobe, both samples and tracking keep their real timing.
 vrst rstdrive 0 pwl(0 0 20u 0 20.01u {vdd})
 xrstpad rstdrive rst_n pad
-vfast clkdrive clk_real pulse(0 {vdd} 10.5u 10n 10n 490n 1u 70)
+vfast clkdrive clk_real pulse(0 {vdd} 10.5u 10n 10n 490n 1u 72)
 vreal clk_real 0 pulse(0 {vdd} 179.5u 10n 10n 49.99u 100u)
 xclkpad clkdrive clk pad
 

@@ -543,6 +543,20 @@ tracks the TEG at 99.85 %. Every whole-circuit bench, and the hold bench, drives
 ``rst_n`` through the same pads. The pads add about 30 % of time points to a whole-circuit run
 (46 700 against 35 600 over 7.5 ms of ``system`` at the typical corner).
 
+Fast-clocked decks on the old first-interval schedule
+-----------------------------------------------------
+
+The model's window deck and the trim deck clock counts 1 to 60 of the first interval at 1 MHz and
+the rest at 10 kHz, and both take the sample at 0.43 ms and tracking from 0.48 ms. With no
+conduction seen since reset the first strobe now waits two cycles at count 61, and those came at
+10 kHz, so the sample fell at 0.63 ms. In CI on 43e969b ``teg_period_power`` failed, so the planted
+fault that crosses the divider's taps could not be judged. In a clean-clone run of the same commit
+the model bench failed its schedule check at the typical and slow corners, and at the fast corner
+the window run stopped at 0.70 ms with "timestep too small"; ``show`` after that stop read NaN, a
+Newton runaway, seen on the shifted schedule only. Both decks now clock 62 counts at 1 MHz, so the
+strobe, the samples and tracking keep their times, and the model begins its first interval two
+cycles after reset, as the sequencer does.
+
 Misses at the corner crossings
 ------------------------------
 

@@ -35,7 +35,9 @@ the power switch's own delay. The switch never closes while the source is below 
 an open interval the latch is still set, so the switch closes after its own delay alone.
 
 The sequencer opens the switch for 64 of every 2048 cycles of 10 kHz, and the first period after
-reset lasts 256 cycles.
+reset lasts 256 cycles. With nothing conducted by the rectifier since reset, as in every model run,
+the first strobe waits two cycles at count 61, so the model begins the first interval two cycles
+after reset.
 
 Noise
 -----
@@ -114,8 +116,8 @@ Bench figures
 of VOC^2/4R, at VOC 3.0 V with the store at the corner's supply. ``agreement_pct`` compares the
 model's window power with the whole circuit's (``benches/model_window.sp``): the whole circuit
 starts from reset with the TEG at open circuit, the clock runs at 1 MHz through counts 1 to 60 of
-the first interval, tracking starts at 0.48 ms, and the power in the TEG's resistance is averaged
-from 0.5 to 2.5 ms. The model runs the same window from the same start. The bench also prints
+the first interval and the first of its two waiting cycles, tracking starts at 0.48 ms, and the
+power in the TEG's resistance is averaged from 0.5 to 2.5 ms. The model runs the same window from the same start. The bench also prints
 every parameter it used.
 
 Records

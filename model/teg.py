@@ -18,6 +18,12 @@ class Sequencer:
     period_cycles: int = 2048
     interval_cycles: int = 64
     first_period_cycles: int = 256
+    # With nothing conducted since reset the first strobe waits two cycles at count 61, so the
+    # first interval acts as if it began two cycles after reset.
+    first_look_cycles: int = 2
+
+    def first_start(self):
+        return self.first_look_cycles / self.clock
 
     def interval_starts(self, first_start, until):
         """Start of every open interval from reset, the first period being the short one."""

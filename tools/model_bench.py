@@ -166,12 +166,12 @@ def window_power(circuit, store, voc=VOC, seed=SEED):
 def steady_run(circuit, store, voc, periods=PERIODS, seed=SEED, **options):
     """Run from reset, with the TEG at open circuit, through the short first period and whole periods."""
     sequencer = Sequencer()
-    first = sequencer.first_period_cycles / sequencer.clock
+    first = sequencer.first_start() + sequencer.first_period_cycles / sequencer.clock
     starts = [first + index * sequencer.period_cycles / sequencer.clock for index in range(periods + 1)]
     tracker = Tracker(Teg(voc), circuit, sequencer, store=store, seed=seed, **options)
     window_from = starts[-2] + sequencer.interval_length() + WINDOW_FROM - TRACK_AT
     marks = tuple(starts) + (window_from, window_from + (WINDOW_TO - WINDOW_FROM))
-    segments = tracker.run(starts[-1], voc, marks=marks)
+    segments = tracker.run(starts[-1], voc, first_interval=sequencer.first_start(), marks=marks)
     return segments, starts, window_from
 
 
