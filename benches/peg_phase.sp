@@ -19,7 +19,8 @@ xstore sto vddpin store_supply
 * terminal a high failed.
 .param turn={phase < 10 ? phase + 180 : phase}
 .param release={100u + turn/(360*80)}
-* The first strobe comes within 77 cycles of reset, and its decision 0.2 ms later.
+* The first strobe comes within 77 cycles of reset, and its decision 0.2 ms later, so a case
+* without a decision ends 8.0 ms after reset.
 .csparam case_end={release + 8.0m}
 .ic v(teg)={teg_voc} v(xstore.charge)={vdd} v(sto)={vdd}
 .ic v(pega)=0 v(pegb)={peg_voc}
@@ -43,10 +44,14 @@ xstore sto vddpin store_supply
 
 * clock and reset
 * The clock stops within about 1 us of sample2's rise, so the sequencer stays at count 63 with
-* both switches open and sel loaded, and no tracking follows the decision.
+* both switches open and sel loaded, and no tracking follows the decision. The node late then
+* rises at 10 mV/us, and the run stops when it passes 1 V, about 100 us after sample2's rise and
+* 10 us after the decision is read.
 vclkpulse clkpulse 0 pulse(0 {vdd} 50u 10n 10n 49.99u 100u)
 bdone 0 done i={v(xdut.sample2) > 0.6 && v(done) < 1.5 ? 1u : 0}
 cdone done 0 1p
+blate 0 late i={v(done) > 1.5 && v(late) < 1.5 ? 10n : 0}
+clate late 0 1p
 bclk clkdrive 0 v={v(clkpulse)*max(0, 1 - v(done))}
 xclkpad clkdrive clk pad
 vrst rstdrive 0 pwl(0 0 {release} 0 {release+10n} {vdd})
@@ -58,12 +63,14 @@ vrelease release 0 {release}
 vpeak peak_current 0 {6.2832*80*0.2u*peg_voc}
 
 .save v(order) v(rect) v(teg) v(xdut.strobe) v(xdut.sel) v(xdut.xanalog.teg8) v(xdut.xanalog.peg8)
-+ v(release) v(peak_current) v(pega) v(pegb) v(xdut.xanalog.xrect.gatea) v(xdut.xanalog.xrect.gateb)
++ v(release) v(peak_current) v(pega) v(pegb) v(xdut.xanalog.xrect.gatea) v(xdut.xanalog.xrect.gateb) v(late)
 .option method=gear reltol=1e-4 chgtol=1e-17 rshunt=1e12
 .control
 * The run starts from an operating point with the stated nodes held, not from uic. Under uic no
-* diode conducted in the interval with the PEG higher from 105 deg on. It is never paused, because
-* runs paused at the strobe or at a quiet time failed to resume (timestep too small with no NaN).
+* diode conducted in the interval with the PEG higher from 105 deg on. It ends at its stop and is
+* never resumed, because runs paused at the strobe or at a quiet time failed to resume (timestep
+* too small with no NaN).
+stop when v(late) > 1
 tran 10n $&case_end 0 2u
 
 * first decision

@@ -522,7 +522,8 @@ since reset. The strobe can then come 5.1 ms after a crest, where ``rect`` has s
 
 The phase sweep's case at 105 deg once stopped at the strobe's rising edge, where the deck paused
 the run: the resume failed with "timestep too small" and no NaN, and the same case ran through the
-edge without the pause. The deck now runs each case to a fixed end 8.1 ms after reset.
+edge without the pause. The deck now runs each case without a pause and ends it at a stop with no
+resume, about 0.1 ms after sample2's rise.
 
 With the PEG at 3.0 V and 148 deg, a 1 us largest step stopped the start-up run at 1.068 ms with
 "timestep too small", and ``show`` of a diode device after the stop read NaN, a Newton runaway. The
