@@ -169,7 +169,7 @@ Reset opens both switches and starts an interval at once, so a TEG alone starts 
 6.5 ms after reset. With a PEG attached the first strobe can be held for up to 15 cycles, so the
 first closure comes at most 1.5 ms later, inside the 8 ms of the start-up row at every PEG phase.
 Between crests ``rect`` sags by its idle load, so where the strobe comes 5 ms after a crest the
-select margin is 6.51 mV, against 9.36 mV right after one (``make peg_phase`` on acbcb00, PEG
+select margin is 6.51 mV, against 9.36 mV right after one (``make peg_phase`` on 9abcef6, PEG
 0.1 V above the TEG, typical corner). The PEG's divider is therefore
 twice as long as the TEG's (11.6 MOhm), so that it draws 0.25 uA from ``rect`` and not 0.5 uA. The
 first period after reset lasts 256 cycles, so that a PEG whose ``rect`` is still charging at the

@@ -258,7 +258,7 @@ list with its figure.
        the case's phase. The sequencer holds count 61 of the first interval for the end of a
        conduction phase, for at most 15 cycles (finding 10). All 26 cases
        (24 phases and 127 and 172 deg) decide right with at least 6.51 mV of margin
-       (``make peg_phase JOBS=8`` on acbcb00). ``rect``'s idle load is 1.16 uA against 1 uA, with
+       (``make peg_phase JOBS=6`` on 9abcef6). ``rect``'s idle load is 1.16 uA against 1 uA, with
        the PEG divider twice as long, after the recorded attempts, and is open.
      - ``make peg_phase`` and the rows ``peg_phase``, ``peg_phase_margin`` and
        ``peg_phase_rect_idle_load``, which CI takes over the whole sweep
