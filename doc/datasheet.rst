@@ -919,18 +919,12 @@ the run that gave them, and the test command prints that list.
 
    * - Item
      - State
-   * - PEG harvest over four cycles
-     - ``peg_system`` stopped with "timestep too small" at 40.644 ms at a diode's regenerative
-       turn-on, so ``peg_harvest`` and the second period's source choice have no figure from the CI
-       run. The best four-cycle figure is 96.59 % on commit d23732e.
-   * - PEG rows at the fast corner
-     - ``peg_track`` at the fast corner stops at 18.461 ms at the lower enable comparator's trip, so
-       the rows ``peg_harvest_every_corner``, ``peg_source_choice``, ``peg_turn_ons``,
-       ``peg_turn_ons_missed`` and ``peg_forward_off`` have no fast figure. With every block from
-       its schematic the case reads 97.04 %.
-   * - PEG harvest against the rectifier bench
-     - 1.8 points under the rectifier bench at the typical corner and 3.1 at the slow one, where 2
-       were aimed at.
+   * - PEG power over 100 %
+     - ``peg_track`` and ``peg_system`` read above C VOC^2 f at the typical corner (and
+       ``peg_track`` at the slow one), which a full bridge into a held level cannot take from the
+       PEG. Where the excess in the benches' count comes from is not yet found, so their PEG power
+       figures do not yet show the harvest, although ``peg_harvest`` and
+       ``peg_harvest_every_corner`` pass.
    * - power switch under mismatch at the fast corner
      - at the fast corner 7 of 10 mismatch samples give a switch that opens once at +27 to +33 mV of
        forward drop and closes again, with 15 to 19 mV of hysteresis; the rows under mismatch hold
@@ -947,8 +941,8 @@ the run that gave them, and the test command prints that list.
    * - midpoint sweep
      - one parked case of 20 (slow, store 1.1 V, VOC 2.4 V) stops at 7.23 ms.
    * - PEG idle load
-     - 1.463 uA against 1 uA at the worst phase of ``make peg_phase JOBS=3`` on commit 5b78437,
-       where every one of the 26 cases decides correctly with at least 8.79 mV of margin.
+     - 1.16 uA against 1 uA at its largest over the 26 cases of ``make peg_phase JOBS=6`` on commit
+       9abcef6, where every case decides correctly with at least 6.51 mV of margin.
    * - whole-circuit tolerance
      - the trim runs and the model's window run still run at a relative tolerance of 1e-3 and
        count no latch edges. ``system``, ``system_alone`` and ``startup`` run at 1e-4, and a row

@@ -230,11 +230,11 @@ list with its figure.
      - ``peg_system`` with the PEG at 3.3 V and the TEG at 2.4 V stops at the slow corner.
      - high
      - Partly open. With the PEG at 3.3 V the one-cycle PEG bench now runs to its end at every
-       corner (``make peg_levels`` on 3e17bad). Other stops remain: at a diode's
-       regenerative turn-on (``peg_system`` at the typical corner at 40.644 ms), at the lower enable
-       comparator's trip (``peg_track`` at the fast corner at 18.461 ms) and with the PEG at 2.4 V at
-       the typical corner (3.947 ms). Swapping the spent clamp's series switches moved a stop to the
-       typical corner, and was taken back.
+       corner (``make peg_levels`` on 3e17bad). With a 1 us largest step, where 2 us ended in a
+       Newton runaway, ``peg_track`` runs to its end at every corner and ``peg_system`` at the
+       typical corner, past the earlier stops at 18.461 and 40.644 ms. The PEG at 2.4 V still stops
+       at the typical corner (3.947 ms). Swapping the spent clamp's series switches moved a stop to
+       the typical corner, and was taken back.
      - ``peg_track`` at every corner with the PEG at 3.0 V, and ``make peg_levels`` at 2.4 and 3.3 V
        at every corner (``doc/peg_levels.rst``)
    * - 3

@@ -378,7 +378,7 @@ remain are listed as open.
 Stop at the lower enable comparator's trip
 ------------------------------------------
 
-``peg_track`` at the fast corner stops with "timestep too small" at 18.461 ms (``signoff sim`` on
+``peg_track`` at the fast corner stopped with "timestep too small" at 18.461 ms (``signoff sim`` on
 fb1c394). The deck rerun with every node saved from 18.35 ms shows the PEG switch closed and pulling
 ``rect`` down from 1.51 to 1.415 V with diode A conducting, ``tap4`` reaching the lower threshold,
 and the drawn lower enable comparator tripping: its mirror output ``x`` rising from 0.04 to 0.15 V
@@ -396,7 +396,8 @@ and no node of that chain swings back by more than 18 mV. The failed 2 us step s
 whose latch edge is an event of the sequencer's co-simulation, and the bench's log warns twice, at
 6.76 and 10.04 ms, that the XSPICE time is behind the co-simulation's, while the finer run gives no
 such warning. No loop of the circuit is found at that edge, and no cause in the solver is shown
-either, so the fast corner's PEG rows are listed as open.
+either. With the bench's largest step at 1 us (PEG tracking stop at 21.8 ms) the case runs to its
+end.
 
 PEG closures drained the PEG's own capacitance
 ----------------------------------------------
@@ -557,6 +558,28 @@ the window run stopped at 0.70 ms with "timestep too small"; ``show`` after that
 Newton runaway, seen on the shifted schedule only. Both decks now clock 62 counts at 1 MHz, so the
 strobe, the samples and tracking keep their times, and the model begins its first interval two
 cycles after reset, as the sequencer does.
+
+PEG tracking stop at 21.8 ms
+----------------------------
+
+After the PEG divider was made twice as long and the clock came through its pad, ``peg_track``
+and ``peg_system`` at the typical corner both stopped with "timestep too small" at 21.831 ms
+(``signoff sim`` on 43e969b's tree), where ``peg_track`` had run to its end on 623a630 (97.99 %).
+``show`` of every device after the stop read NaN, a Newton runaway. The same deck ran to its end
+with the pads taken out (102.19 %) and with the divider at its old length (98.10 %), each at the
+bench's 2 us largest step, and with a largest step of 0.5 us (102.55 %). Both PEG decks now run
+with a largest step of 1 us. ``peg_track`` then runs to its end at the typical, slow and fast
+corners, with 102.55, 100.58 and 94.37 % of C VOC^2 f and one turn-on in every half-cycle; the
+fast corner's stop at 18.461 ms (Stop at the lower enable comparator's trip) is passed as well.
+``peg_system`` at the typical corner then runs its four cycles to the end, past the stop at
+40.644 ms (Stop at a diode's slow turn-on in the four-cycle PEG run), with 104.55 % and the
+second period's source right, in 39 CPU-minutes.
+
+With the longer divider the PEG's tracked mean sits 2.0 % below VOC/2 at the typical corner,
+against 0.13 % above it before. The power reads above C VOC^2 f, which a full bridge into a held
+level cannot take from the PEG. The benches count the current into the store's pin times ``rect``
+plus the change of energy on ``rect``'s 0.2 uF. Where the excess comes from is not yet found, and
+the figures over 100 % are listed as open.
 
 Misses at the corner crossings
 ------------------------------
