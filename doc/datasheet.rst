@@ -250,16 +250,15 @@ Results
 -------
 
 The table gives every row of the specification's limits and every row that the project adds. Each
-figure comes from one ``signoff run signoff/gabtep.toml`` of 2026-12-24, made by ``.ci/run`` on a
-clean clone of commit e4a8036 with an empty HOME (run "CI e4a8036"). The whole test command took 36
-minutes and 218 CPU-minutes on 8 cores, with nothing else running. The corner cells give the worst
+figure comes from one ``signoff run signoff/gabtep.toml`` of 2026-12-25, made by ``.ci/run`` on a
+clean clone of commit b798cc6 with an empty HOME (run "CI b798cc6"). The whole test command took 76
+minutes and 549 CPU-minutes on 8 cores, with nothing else running. The corner cells give the worst
 value at each corner, over the mismatch samples where the row has them, and were filled from the
 run's ``values.csv`` and ``report.json`` by ``tools/results_table.py``. A run cell marked "not met"
-is a row that the sign-off failed, and one marked "no figure" is a row that got no value because one
-of its runs stopped; every such row stands in the pending list. The run of ``peg_track`` at the fast
-corner stopped, and the same run's logs give 97.99 % and 96.75 % of PEG power, source choice 1, one
-turn-on in every half-cycle and 0.095 V and 0.092 V of forward voltage with the gate off at the
-typical and slow corners.
+is a row that the sign-off failed; every such row stands in the pending list. The PEG power figures
+of ``peg_harvest`` and ``peg_harvest_every_corner`` read above C VOC^2 f at the typical and slow
+corners, which a full bridge into a held level cannot take from the PEG; where the excess in the
+benches' count comes from is not yet found (open items).
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.1 V, 0 C, worst-case passives) and fast (ff,
 1.3 V, 70 C, best-case passives). The origin "core extracted" means that the sample-and-hold and the
@@ -290,7 +289,7 @@ nothing.
      - 99.82 %
      - 99.89 %
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``teg_window_power_stretch``
      - the same, stretch
      - >= 97 %
@@ -298,7 +297,7 @@ nothing.
      - 99.82 %
      - 99.89 %
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``source_choice``
      - higher source connected, PEG at 2.6 V
      - 1
@@ -306,15 +305,15 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``teg_alone_window_power``
      - TEG window power, PEG absent
      - >= 95 %
      - 99.85 %
-     - 99.82 %
-     - 99.89 %
+     - 99.83 %
+     - 99.88 %
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``teg_alone_source_choice``
      - TEG connected, PEG absent
      - 1
@@ -322,7 +321,7 @@ nothing.
      - 1
      - 1
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``latch_flips_uncaused``
      - enable latch edges with no set or reset edge, PEG at 2.6 V
      - <= 0
@@ -330,7 +329,7 @@ nothing.
      - 0
      - 0
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``latch_flips_uncaused_alone``
      - the same, PEG absent
      - <= 0
@@ -338,7 +337,7 @@ nothing.
      - 0
      - 0
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``teg_period_power``
      - TEG power over whole sample periods, of VOC^2/4R
      - >= 92 %
@@ -346,15 +345,15 @@ nothing.
      - 97.5 %
      - 97.55 %
      - model
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``model_agreement``
      - model window power against the transistors'
      - <= 3 %
-     - 0.0329 %
-     - 0.0535 %
-     - 0.0189 %
+     - 0.0275 %
+     - 0.0536 %
+     - 0.0183 %
      - model
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``control_power``
      - control power at the ``vdd`` pin while tracking
      - < 6 uW
@@ -362,55 +361,55 @@ nothing.
      -
      -
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``peg_harvest``
      - PEG harvest while tracked, of C VOC^2 f
      - >= 85 %
-     -
+     - 104.6 %
      -
      -
      - core extracted
-     - CI 21a4bf7, no figure
+     - CI b798cc6
    * - ``peg_harvest_every_corner``
      - the same at every corner
      - >= 85 %
-     -
-     -
-     -
+     - 102.5 %
+     - 100.6 %
+     - 94.37 %
      - core extracted
-     - CI 21a4bf7, no figure
+     - CI b798cc6
    * - ``peg_source_choice``
      - PEG connected and TEG never, PEG higher
      - 1
-     -
-     -
-     -
+     - 1
+     - 1
+     - 1
      - core extracted
-     - CI 21a4bf7, no figure
+     - CI b798cc6
    * - ``peg_source_choice_second_period``
      - PEG still connected and TEG never after the second decision
      - 1
-     -
+     - 1
      -
      -
      - core extracted
-     - CI 21a4bf7, no figure
+     - CI b798cc6
    * - ``peg_turn_ons``
      - diode turn-ons in any half-cycle, PEG tracked
      - <= 1
-     -
-     -
-     -
+     - 1
+     - 1
+     - 1
      - core extracted
-     - CI 21a4bf7, no figure
+     - CI b798cc6
    * - ``peg_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle, PEG tracked
      - >= 1
-     -
-     -
-     -
+     - 1
+     - 1
+     - 1
      - core extracted
-     - CI 21a4bf7, no figure
+     - CI b798cc6
    * - ``peg_phase``
      - first decision correct at the phase of least margin
      - 100 %
@@ -418,23 +417,23 @@ nothing.
      -
      -
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``peg_phase_margin``
      - select margin at that decision
      - >= 5.6 mV
-     - 8.79 mV
+     - 6.505 mV
      -
      -
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``peg_phase_rect_idle_load``
      - load on ``rect`` while the rectifier idles in the interval
      - <= 1 uA
-     - 1.463 uA
+     - 1.158 uA
      -
      -
      - core extracted
-     - CI 21a4bf7, not met
+     - CI b798cc6, not met
    * - ``rectifier_efficiency``
      - rectifier into 1.5 V over four cycles, of C VOC^2 f
      - >= 85 %
@@ -442,7 +441,7 @@ nothing.
      - 99.86 %
      - 99.77 %
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rectifier_start``
      - ``rect`` after ten cycles from empty, of VOC
      - >= 90 %
@@ -450,7 +449,7 @@ nothing.
      - 99.18 %
      - 97.37 %
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rectifier_turn_ons``
      - diode turn-ons in any half-cycle into 1.5 V
      - <= 1
@@ -458,7 +457,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rectifier_turn_ons_missed``
      - diode turn-ons in the emptiest half-cycle into 1.5 V
      - >= 1
@@ -466,7 +465,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rectifier_turn_ons_mismatch``
      - diode turn-ons in any half-cycle, 10 mismatch samples
      - <= 1
@@ -474,7 +473,7 @@ nothing.
      -
      -
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rectifier_turn_ons_missed_mismatch``
      - diode turn-ons in the emptiest half-cycle, 10 mismatch samples
      - >= 1
@@ -482,7 +481,7 @@ nothing.
      -
      -
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rect_start_turn_ons``
      - diode turn-ons in any of the last three half-cycles from empty
      - <= 1
@@ -490,7 +489,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rect_start_turn_ons_missed``
      - diode turn-ons in the emptiest of those half-cycles
      - >= 1
@@ -498,7 +497,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rectifier_forward_off``
      - terminal above ``rect`` with its gate off, into 1.5 V and with ``rect`` pulled down at 30 V/ms
      - <= 0.2 V
@@ -506,7 +505,7 @@ nothing.
      - 0.09752 V
      - 0.1056 V
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rect_start_forward_off``
      - terminal above ``rect`` with its gate off, start from empty after 5 ms
      - <= 0.2 V
@@ -514,15 +513,15 @@ nothing.
      - 0.03603 V
      - 0.06218 V
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``peg_forward_off``
      - largest forward voltage of a PEG terminal above ``rect`` with its gate off, whole circuit
      - <= 0.2 V
-     -
-     -
-     -
+     - 0.09431 V
+     - 0.09096 V
+     - 0.1096 V
      - core extracted
-     - CI 21a4bf7, no figure
+     - CI b798cc6
    * - ``source_select``
      - selection correct, sources 100 mV apart
      - 100 %
@@ -530,7 +529,7 @@ nothing.
      - 100 %
      - 100 %
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``source_select_mismatch``
      - the same, 30 mismatch samples at each corner
      - 100 %
@@ -538,7 +537,7 @@ nothing.
      - 100 %
      - 100 %
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``hold_droop``
      - hold droop over 204.8 ms
      - < 1 %
@@ -546,7 +545,7 @@ nothing.
      -
      - 0.01194 %
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``hold_droop_stretch``
      - the same, stretch
      - < 0.5 %
@@ -554,31 +553,31 @@ nothing.
      -
      - 0.01194 %
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``trimmed_midpoint``
      - trimmed midpoint error, 3.0 and 3.3 V
      - <= 3 %
-     - 0.7895 %
+     - 0.7887 %
      - 1.039 %
-     - 0.2878 %
+     - 0.2894 %
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``trimmed_midpoint_mismatch``
      - the same, 10 mismatch samples
      - <= 3 %
-     - 0.786 %
+     - 0.785 %
      -
      -
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``untrimmed_midpoint``
      - midpoint error at trim code 8, reported (stretch)
      - <= 3 %
-     - 0.2025 %
+     - 0.2019 %
      - 0.0881 %
-     - 0.1155 %
+     - 0.1335 %
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``trim_headroom``
      - trim steps left at either end of the 4-bit range after the search, 10 mismatch samples
      - >= 2
@@ -586,63 +585,63 @@ nothing.
      -
      -
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``startup``
      - first closure after reset, TEG 2.4 V, store 1.1 V
      - <= 8 ms
      -
-     - 6.35 ms
+     - 6.55 ms
      -
      - core extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``first_strobe``
      - first strobe after reset, clock through 1 kOhm into 1 pF
      - 6.1 to 7.7 ms
-     -
-     -
-     -
+     - 6.15 ms
+     - 6.25 ms
+     - 6.15 ms
      - core extracted
-     - not yet run in CI
+     - CI b798cc6
    * - ``first_interval_samples``
      - samples in the 9.1 ms from reset, the same clock
      - 1
-     -
-     -
-     -
+     - 1
+     - 1
+     - 1
      - core extracted
-     - not yet run in CI
+     - CI b798cc6
    * - ``startup_peg_higher``
      - the same with the PEG at 3.0 V, above the TEG, at 20 and 148 deg
      - <= 8 ms
      -
-     -
+     - 7.55 ms
      -
      - core extracted
-     - not yet run in CI
+     - CI b798cc6
    * - ``startup_peg_higher_source``
      - in that start, the PEG's switch closes first and the TEG's never
      - 1
      -
-     -
+     - 1
      -
      - core extracted
-     - not yet run in CI
+     - CI b798cc6
    * - ``startup_peg_lower``
      - the same with the PEG at 2.0 V, below the TEG, at 90 and 148 deg
      - <= 8 ms
      -
-     -
+     - 7.55 ms
      -
      - core extracted
-     - not yet run in CI
+     - CI b798cc6
    * - ``startup_peg_lower_source``
      - in that start, the TEG's switch closes first and the PEG's never
      - 1
      -
-     -
+     - 1
      -
      - core extracted
-     - not yet run in CI
+     - CI b798cc6
    * - ``enable_delay``
      - enable comparator delay, 10 mV overdrive
      - <= 1.5 us
@@ -650,7 +649,7 @@ nothing.
      - 0.4376 us
      - 0.5557 us
      - extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``enable_delay_typical``
      - the same at the typical corner
      - <= 1 us
@@ -658,7 +657,7 @@ nothing.
      -
      -
      - extracted
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``buffer_stability``
      - threshold buffer phase margin
      - >= 60 deg
@@ -666,7 +665,7 @@ nothing.
      - 83.19 deg
      - 72.05 deg
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``buffer_settling``
      - threshold buffer settling to 1 % after a 10 mV step
      - <= 20 us
@@ -674,7 +673,7 @@ nothing.
      - 6.705 us
      - 7.258 us
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rail_tracking``
      - ``vhigh`` against the lowest tracked TEG voltage
      - >= -10 mV
@@ -682,7 +681,7 @@ nothing.
      - -0.603 mV
      - -0.978 mV
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``rail_loop_overshoot``
      - rail selector rebound after a 1 uA load step
      - <= 25 %
@@ -690,7 +689,7 @@ nothing.
      - 0 %
      - 0 %
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``bias_startup``
      - bias settling after the store ramp
      - <= 500 us
@@ -698,7 +697,7 @@ nothing.
      - 97.19 us
      - 73.1 us
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``parked_closures``
      - TEG switch closures, TEG 2.4 V parked on a 1.3 V store
      - <= 10 /ms
@@ -706,7 +705,7 @@ nothing.
      - 0 per ms
      - 0 per ms
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``parked_drop``
      - largest drop across the parked TEG switch, 2.4 V TEG on a 1.3 V store
      - <= 30 mV
@@ -714,7 +713,7 @@ nothing.
      - 13.68 mV
      - 11.05 mV
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``switch_ramp_closures``
      - closures of each switch over one slow crossing of the store
      - 1
@@ -722,7 +721,7 @@ nothing.
      - 1
      - 1
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``switch_hysteresis``
      - closing less opening threshold of each switch
      - >= 20 mV
@@ -730,7 +729,7 @@ nothing.
      - 41.37 mV
      - 49.42 mV
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``switch_hysteresis_mismatch``
      - the same, 10 mismatch samples
      - >= 20 mV
@@ -738,7 +737,7 @@ nothing.
      -
      -
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``switch_off_threshold``
      - forward drop at which each closed switch opens
      - -10 to 5 mV
@@ -746,7 +745,7 @@ nothing.
      - -1.72 to -1.489 mV
      - -1.853 to -1.525 mV
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``switch_off_threshold_mismatch``
      - the same, 10 mismatch samples
      - -10 to 5 mV
@@ -754,7 +753,7 @@ nothing.
      -
      -
      - schematic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``logic_bench``
      - sequencer self-checking bench, failed checks
      - 0
@@ -762,7 +761,7 @@ nothing.
      -
      -
      - logic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``logic_reset``
      - sequencer outputs unknown after reset, Icarus
      - 0
@@ -770,7 +769,7 @@ nothing.
      -
      -
      - logic
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``flow_violations``
      - routing and DRC violations of the OpenROAD flow
      - 0
@@ -778,23 +777,23 @@ nothing.
      -
      -
      - flow
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``flow_slack_slow``
      - worst slack at the slow Liberty corner, 5 % derate
      - >= 0 ns
-     - 0.2962 ns
+     - 0.2918 ns
      -
      -
      - flow
-     - CI 21a4bf7
+     - CI b798cc6
    * - ``flow_slack_fast``
      - worst slack at the fast Liberty corner, 5 % derate
      - >= 0 ns
-     - 0.1251 ns
+     - 0.1233 ns
      -
      -
      - flow
-     - CI 21a4bf7
+     - CI b798cc6
 
 The window power is taken from the current in the TEG's 20 kOhm, as v (VOC - v) / R over a 2 ms
 window, because the TEG's own 47 nF would otherwise enter the figure. The trimmed midpoint is the

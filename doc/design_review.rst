@@ -283,8 +283,9 @@ list with its figure.
      - high
      - Open. The tracking window moved to 7.0 to 9.0 ms, the trim bench runs a repeated deck once,
        the project's longest benches start first among its rows, and the configurations run side by
-       side. With the whole phase sweep and the finer whole-circuit tolerance added, CI on 21a4bf7
-       took 40 minutes 35 s and 298 CPU-minutes, which no order fits into 30 minutes on 8 cores.
+       side. With the start-up runs with the PEG attached, the clock through its pad and the PEG runs
+       going to their end added, CI on b798cc6 took 76 minutes and 549 CPU-minutes, which no order
+       fits into 30 minutes on 8 cores.
      - the README's bench budget, from CI's log of each run's wall time
    * - 8
      - ``system_alone`` runs at a relative tolerance of 1e-3, where the enable latch has flipped with

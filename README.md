@@ -38,8 +38,8 @@ through d_cosim and Icarus Verilog. The datasheet is `doc/datasheet.rst`, the de
 
 ## Results
 
-All figures come from one `signoff run signoff/gabtep.toml` of 2026-12-24, made by `.ci/run` on a
-clean clone of commit 21a4bf7 with an empty HOME (run "CI 21a4bf7"). The sample-and-hold and the
+All figures come from one `signoff run signoff/gabtep.toml` of 2026-12-25, made by `.ci/run` on a
+clean clone of commit b798cc6 with an empty HOME (run "CI b798cc6"). The sample-and-hold and the
 enable comparators are simulated from their layouts' capacitance extraction ("core extracted"), and
 every other block is schematic with estimated wire loads. Each whole-circuit figure is a run from
 reset with the sequencer in Icarus through d_cosim. Model figures come from the tracker model with
@@ -49,17 +49,17 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 |---|---|---|---|---|---|
 | TEG window power, PEG at 2.6 V | >= 95 % | 99.85 % | 99.82 % | 99.89 % | core extracted |
 | TEG power over whole sample periods | >= 92 % | 97.52 % | 97.50 % | 97.55 % | model |
-| model against the transistors' window power | <= 3 % | 0.033 % | 0.054 % | 0.019 % | model |
+| model against the transistors' window power | <= 3 % | 0.028 % | 0.054 % | 0.018 % | model |
 | source choice, PEG at 2.6 V | 1 | 1 | 1 | 1 | core extracted |
 | control power at the `vdd` pin | < 6 uW | 1.03 uW | | | core extracted |
-| TEG window power, PEG absent | >= 95 % | 99.85 % | 99.82 % | 99.89 % | core extracted |
+| TEG window power, PEG absent | >= 95 % | 99.85 % | 99.83 % | 99.88 % | core extracted |
 | enable latch flips with no cause, with and without the PEG | 0 | 0 | 0 | 0 | core extracted |
-| PEG harvest over four cycles, of C VOC^2 f | >= 85 % | stopped at 40.644 ms | | | core extracted |
-| PEG harvest over one cycle, of C VOC^2 f | >= 85 % | 97.99 % | 97.09 % | stopped at 18.461 ms | core extracted |
-| PEG terminal above `rect` with its gate off | <= 0.2 V | 0.095 V | 0.091 V | stopped at 18.461 ms | core extracted |
+| PEG harvest over four cycles, of C VOC^2 f | >= 85 % | 104.6 %, above 100 % (see below) | | | core extracted |
+| PEG harvest over one cycle, of C VOC^2 f | >= 85 % | 102.5 % | 100.6 % | 94.37 % | core extracted |
+| PEG terminal above `rect` with its gate off | <= 0.2 V | 0.094 V | 0.091 V | 0.110 V | core extracted |
 | PEG phase, right first decisions over 26 phases | 100 % | 100 % | | | core extracted |
-| PEG phase, select margin at the worst phase | >= 5.6 mV | 8.79 mV | | | core extracted |
-| PEG phase, rect load while the rectifier idles | <= 1 uA | 1.46 uA, not met | | | core extracted |
+| PEG phase, select margin at the worst phase | >= 5.6 mV | 6.51 mV | | | core extracted |
+| PEG phase, rect load while the rectifier idles | <= 1 uA | 1.16 uA, not met | | | core extracted |
 | rectifier into 1.5 V, of C VOC^2 f | >= 85 % | 99.81 % | 99.86 % | 99.77 % | schematic |
 | rectified node after ten cycles, of VOC | >= 90 % | 98.59 % | 99.18 % | 97.37 % | schematic |
 | rectifier terminal above `rect` with its gate off | <= 0.2 V | 0.094 V | 0.098 V | 0.106 V | schematic |
@@ -68,13 +68,18 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 | source selection, 30 mismatch samples | 100 % | 100 % | 100 % | 100 % | schematic |
 | hold droop over 204.8 ms | < 1 % | | | 0.012 % | core extracted |
 | enable comparator delay, 10 mV overdrive | <= 1 us tt, 1.5 us | 0.43 us | 0.44 us | 0.56 us | extracted |
-| untrimmed midpoint error | reported | 0.20 % | 0.09 % | 0.11 % | core extracted |
+| untrimmed midpoint error | reported | 0.20 % | 0.09 % | 0.13 % | core extracted |
 | trimmed midpoint error, 3.0 and 3.3 V | <= 3 % | 0.79 % | 1.04 % | 0.29 % | core extracted |
 | trimmed midpoint error, 10 mismatch samples | <= 3 % | 0.79 % | | | core extracted |
 | trim steps left at either end, 10 mismatch samples | >= 2 | 2 | | | core extracted |
-| first closure after reset, TEG 2.4 V | <= 8 ms | | 6.35 ms | | core extracted |
+| first closure after reset, TEG 2.4 V | <= 8 ms | | 6.55 ms | | core extracted |
+| the same with the PEG at 3.0 V, at 20 and 148 deg | <= 8 ms | | 7.55 ms | | core extracted |
+| the same with the PEG at 2.0 V, at 90 and 148 deg | <= 8 ms | | 7.55 ms | | core extracted |
+| the higher source's switch closes first, PEG attached | 1 | | 1 | | core extracted |
+| first strobe after reset, clock through 1 kOhm into 1 pF | 6.1 to 7.7 ms | 6.15 ms | 6.25 ms | 6.15 ms | core extracted |
+| samples in the first interval | 1 | 1 | 1 | 1 | core extracted |
 | TEG switch closures per ms, parked on a 1.3 V store | <= 10 | 0 | 0 | 0 | schematic |
-| power switch hysteresis | >= 20 mV | 46.0 mV | 41.6 mV | 49.8 mV | schematic |
+| power switch hysteresis | >= 20 mV | 45.8 mV | 41.4 mV | 49.4 mV | schematic |
 | largest drop across the parked TEG switch | <= 30 mV | 12.1 mV | 13.7 mV | 11.0 mV | schematic |
 | threshold buffer phase margin | >= 60 deg | 79.82 deg | 83.19 deg | 72.05 deg | schematic |
 | rail selector rebound after a load step | <= 25 % | 0 % | 0 % | 0 % | schematic |
@@ -82,20 +87,20 @@ parameters simulated at the same corner in the same run. The datasheet gives eve
 | sequencer bench failures | 0 | 0 | | | RTL |
 | unknown outputs after reset | 0 | 0 | | | RTL |
 | routed sequencer, violations | 0 | 0 | | | flow |
-| routed sequencer, worst slack with 5 % derate | >= 0 ns | | 0.296 ns | 0.125 ns | flow |
+| routed sequencer, worst slack with 5 % derate | >= 0 ns | | 0.292 ns | 0.123 ns | flow |
 
 Mismatch figures give the worst sample; the rectifier's turn-on rows also held over 10 mismatch
-samples. The four-cycle PEG run stopped with "timestep too small" at a diode's regenerative turn-on,
-so the locked row `peg_harvest` has no figure from this run (96.59 % on commit d23732e, before the
-rectifier was repaired), and the one-cycle PEG run stopped at the fast corner at the lower enable
-comparator's trip. The PEG phase sweep decides all 26 cases right, but its idle load on `rect`
-misses its limit. The one-cycle figures at tt and slow are from the run's logs, because a row with
-a stopped corner records no value. The planted faults were
+samples. Every row is met but the idle load on `rect` in the PEG phase sweep. The PEG power
+figures of the whole circuit read above C VOC^2 f at the typical and slow corners, which a full
+bridge into a held level cannot take from the PEG; where the excess in the benches' count comes
+from is not yet found, so these figures pass their rows but do not yet show the harvest. Start-up
+holds the 8 ms with the PEG attached above or below the TEG, at the phases where the first strobe
+waits longest. The planted faults were
 caught, four in the front end's sign-off: the crossed select inputs (`source_select`), the crossed
 mux taps (the model row `teg_period_power`), the power switch's lost hysteresis
 (`switch_off_threshold`) and the sequencer's peak wait one cycle long (`logic_bench`); and one in
-the sample-and-hold's own sign-off, an open C2 unit in its layout (LVS). The test command took 41
-minutes (298 CPU-minutes) on 8 cores, over the 30 minutes aimed at. Rows that are not met, and parts
+the sample-and-hold's own sign-off, an open C2 unit in its layout (LVS). The test command took 76
+minutes (549 CPU-minutes) on 8 cores, over the 30 minutes aimed at. Rows that are not met, and parts
 not yet built, are listed in `signoff/pending`, which the test command prints.
 
 ## Tools
@@ -124,42 +129,45 @@ The test command is budgeted at 30 minutes on 8 cores, and does not yet keep it.
 runs on one thread, except that the phase sweep runs eight cases at a time inside its one command.
 `signoff run` starts runs in the order of the rows that read them, so the locked rows' benches start
 first, and the project's rows start the phase sweep and the PEG tracking runs before its shorter
-benches. The three configurations run side by side. In the clean-clone run of commit 21a4bf7 the
-test command took 40 minutes 35 s of wall time and 298 CPU-minutes (`time` of the whole command),
-and the front end's spec check took 2213 s. The table gives the wall time of each bench's runs in
+benches. The three configurations run side by side. In the clean-clone run of commit b798cc6 the
+test command took 76 minutes 1 s of wall time and 549 CPU-minutes (`time` of the whole command),
+and the front end's spec check took 4238 s. The table gives the wall time of each bench's runs in
 that run, from each run's command file to its log (`tools/bench_times.py`, applied to the run's
 folder after it ended, so that the command benches are included). While the phase sweep ran, the
-machine carried up to 15 simulations at once, so the whole-circuit runs of that time (peg_track,
-system_alone, startup) read up to twice their CPU time.
+machine's load average reached 15 on its 8 cores, so the runs of that time read up to about twice
+their CPU time.
 
 | bench | runs | wall s of its runs | longest run s |
 |---|---|---|---|
-| trim | 13 | 3876 | 403 |
-| peg_track | 3 | 2920 | 1077 |
-| system_alone | 3 | 2584 | 935 |
-| system | 3 | 1479 | 501 |
-| select | 93 | 1264 | 17 |
-| rectifier | 13 | 1060 | 152 |
-| peg_phase | 1 (26 cases, eight at a time) | 942 | 942 |
-| peg_system | 1 (stops at 40.6 of 62.5 ms) | 818 | 818 |
-| startup | 1 | 748 | 748 |
-| model | 3 | 705 | 242 |
-| rect_start | 3 | 656 | 235 |
-| hold | 1 | 117 | 117 |
-| switch_levels | 13 | 90 | 8 |
-| flow | 1 (two cores) | 71 | 71 |
-| parked | 3 | 68 | 27 |
-| the rest (rail, rail_loop, comparator, buffer, bias, logic) | 16 | 74 | 13 |
-| planted faults | 4 | 386 | 219 |
+| trim | 13 | 6277 | 612 |
+| peg_track | 3 | 5481 | 1982 |
+| startup | 5 (the PEG idle, and attached at two amplitudes and two phases each) | 4300 | 1273 |
+| peg_system | 1 | 3450 | 3450 |
+| system_alone | 3 | 2454 | 874 |
+| system | 3 | 2395 | 818 |
+| peg_phase | 1 (26 cases, eight at a time) | 1680 | 1680 |
+| select | 93 | 1641 | 30 |
+| rectifier | 13 | 1245 | 112 |
+| model | 3 | 1166 | 418 |
+| rect_start | 3 | 912 | 317 |
+| hold | 1 | 445 | 445 |
+| flow | 1 (two cores) | 303 | 303 |
+| switch_levels | 13 | 151 | 16 |
+| parked | 3 | 120 | 48 |
+| the rest (rail, rail_loop, comparator, buffer, bias, logic) | 16 | 102 | 23 |
+| planted faults | 4 | 663 | 319 |
 
-298 CPU-minutes need 37 minutes on 8 cores however the runs are ordered, so the budget needs
-cheaper runs, not a better order. The phase sweep (48 to 50 CPU-minutes when run on its own) and the whole-circuit
-tolerance of 1e-4 in `system_alone` and `startup` are what this run added over the run of e4a8036
-(218 CPU-minutes).
+549 CPU-minutes need 69 minutes on 8 cores however the runs are ordered, so the budget needs
+cheaper runs, not a better order. Over the run of 21a4bf7 (298 CPU-minutes) this run adds the four
+start-up runs with the PEG attached, at a largest step of 0.5 us, the clock and reset through their
+pads in every whole-circuit run (about 30 % more time points), and the PEG runs at a largest step of
+1 us, with the four-cycle run now going to its end (3450 s against 818 s when it stopped at
+40.6 ms). The phase sweep ends each case about 0.1 ms after its decision, which took it from about
+113 to 79 CPU-minutes in `make peg_phase`.
 
 A whole-circuit run costs about 7 ms of CPU per accepted time point, whatever its phase. In one
 tracked TEG cycle of 136 us, 2398 points were taken, 869 of them within 100 ns of the switch's
-opening command and 908 within 2 us of its closing (measured on a copy of the typical `system` run of that commit, which took 562 s of
+opening command and 908 within 2 us of its closing (measured on a copy of the typical `system` run of commit e4a8036, which took 562 s of
 CPU for 79 386 points). The open interval, where nothing switches, costs little, so a faster
 clock through it saves under a tenth of a run. The tracking time before and after the 2 ms window
 is the part that a stated start can shorten.
