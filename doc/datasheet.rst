@@ -932,8 +932,8 @@ the run that gave them, and the test command prints that list.
      - 38 mV above ``rect`` against the plan's 20 mV, after three recorded attempts.
    * - rectifier's stops
      - ``make rect_levels`` on commit 2d0871b stops at 4 of 138 levels (1.40 and 1.55 V at the
-       typical corner, 1.42 and 1.49 V at the slow one), at the same kind of turn-on as
-       ``peg_system``.
+       typical corner, 1.42 and 1.49 V at the slow one), at the same kind of turn-on that stopped
+       ``peg_system`` at its former 2 us largest step.
    * - PEG at 2.4 V
      - ``make peg_levels``: the typical case stops at 3.947 ms; the slow and fast cases end with the
        source choice read as 0 and the PEG power over 100 %, not yet analysed.
